@@ -1,0 +1,61 @@
+"""The double-height frame: boundary, DigiBnd, Metal1 rails (VSS, VDD, VSS), the 1.2 V
+NWell of the lower half, pSD bands, ThickGateOx over the upper half, the VDDH Metal3 track
+and (optionally) the 3.3 V NWell island.  Every coral cell starts from it, so the edges
+that matter for abutment are the same in every cell."""
+import klayout.db as db
+
+from coral.primitives.draw import rect, pin
+from coral.tech import TEMPLATE as T, snap
+
+
+def frame_width(sites: int) -> float:
+    if not isinstance(sites, int) or sites < 1:
+        raise ValueError(f"frame: sites={sites!r} must be a whole number >= 1")
+    return snap(sites * T.site_w)
+
+
+def hv_nwell_box(width: float):
+    """(x0, y0, x1, y1) of the 3.3 V NWell island of a cell `width` um wide."""
+    x0, x1 = T.nw_hv_inset, snap(width - T.nw_hv_inset)
+    if x1 - x0 < 0.62 - 1e-9:
+        raise ValueError(f"frame: {width} um leaves a 3.3 V NWell of {x1 - x0:.2f} um, below NW.a 0.62 um")
+    return x0, T.nw_hv_y0, x1, T.nw_hv_y1
+
+
+def draw_frame(cell: db.Cell, sites: int, hv_well: bool = True):
+    w, h = frame_width(sites), T.height
+    rect(cell, "prBoundary", 0, 0, w, h)
+    rect(cell, "DigiBnd", 0, 0, w, h)
+    for net, y in T.rails:
+        pin(cell, "Metal1", net, 0, y - T.rail_w / 2, w, y + T.rail_w / 2)
+    o = T.nw_edge_overhang
+    rect(cell, "NWell", -o, T.nw_lv_y0, w + o, T.nw_lv_y1)
+    p = T.psd_edge_overhang
+    rect(cell, "pSD", -p, -T.psd_rail_half, w + p, T.psd_rail_half)
+    rect(cell, "pSD", -p, h - T.psd_rail_half, w + p, h + T.psd_rail_half)
+    rect(cell, "pSD", -p, T.psd_lv_y0, w + p, T.psd_lv_y1)
+    rect(cell, "ThickGateOx", 0, T.tgo_y0, w, T.tgo_y1)
+    pin(cell, "Metal3", "VDDH", 0, T.vddh_y - T.vddh_w / 2, w, T.vddh_y + T.vddh_w / 2)
+    if hv_well:
+        rect(cell, "NWell", *hv_nwell_box(w))
+    return w
+
+
+class FramePCell(db.PCellDeclarationHelper):
+    """coral.DoubleHeightFrame: the 2 x 3.78 um template, `sites` x 0.48 um wide."""
+
+    def __init__(self):
+        super().__init__()
+        self.param("sites", self.TypeInt, "width in 0.48 um sites", default=10)
+        self.param("hv_well", self.TypeBoolean, "draw the 3.3 V NWell island", default=True)
+
+    def display_text_impl(self):
+        return f"DoubleHeightFrame {self.sites} sites"
+
+    def coerce_parameters_impl(self):
+        w = frame_width(self.sites)
+        if self.hv_well:
+            hv_nwell_box(w)
+
+    def produce_impl(self):
+        draw_frame(self.cell, self.sites, self.hv_well)
