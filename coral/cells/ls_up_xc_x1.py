@@ -6,8 +6,8 @@ P2 (gate NB -> N) on VDDH; hv output inverter NB -> X on VDDH.  X follows A.
 
 Floor plan of the upper half (x grows to the right):
   left margin : N2, tall, VSS outside, drain N inside    (no NWell within 2.03 um of an edge)
-  3.3 V NWell : stack A = N |P2| VDDH |PO| X, NWell tie, stack B = VDDH |P1| NB
-  under it    : NO in the nmos band, its gate the PO gate, X on Metal2 up to PO
+  3.3 V NWell : NWell tie, then one stack N |P2| VDDH |PO| X |PO| VDDH |P1| NB
+  under it    : NO in the nmos band, its gate the left PO gate, X on Metal2 up to PO
   right margin: N1, tall, drain NB inside, VSS outside
 Lower half: the lv inverter; A runs right to N1's gate, AN left to N2's gate (poly of the
 margin devices reaches down into the lower-half channel).
@@ -23,22 +23,22 @@ from coral.primitives.mos_stack import MosStack
 from coral.tech import TEMPLATE as T, rule, snap
 
 NAME = "coral_ls_up_xc_x1"
-SITES = 18
+SITES = 20
 
 # Device sizes (um), re-sized for SG13G2 from the converter report's cross-coupled shifter;
 # the CDL (cdl/coral_ls_up_xc_x1.cdl) states the same devices.
 SIZES = {
-    "inv_n": dict(w=0.74, l=0.13),     # MN0, lv
-    "inv_p": dict(w=1.12, l=0.13),     # MP0, lv
-    "pull": dict(w=2.00, l=0.45),      # N1, N2 (hv nmos)
-    "cross_l": 0.40,                   # P1, P2 gate length
-    "out_p_l": 0.40,                   # PO gate length
-    "p_w": 0.49,                       # P1, P2, PO width (the pmos band)
-    "out_n": dict(w=0.93, l=0.45),     # NO (hv nmos)
+    "inv_n": dict(w=0.50, l=0.13),     # MN0, lv
+    "inv_p": dict(w=1.00, l=0.13),     # MP0, lv
+    "pull": dict(w=2.00, l=0.45),      # MN1, MN2 (hv nmos), one tall finger in each margin
+    "cross1_l": 0.80,                  # MP1: charges NB (the fall path) yet loses to MN1
+    "cross2_l": 1.00,                  # MP2: long, so MN2 wins quickly at 1.08 V
+    "out_p_l": 0.40,                   # MP3, two fingers
+    "p_w": 0.49,                       # MP1, MP2, MP3 finger width: the whole pmos band
+    "out_n": dict(w=0.80, l=0.45),     # MN3 (hv nmos)
 }
 
 Y_CH = 1.625        # centre of the lower-half Metal1 channel between the lv nmos and pmos
-X_PIN_X = 4.32      # X on the Metal2 track 9 x 0.48
 
 
 def _stack(flavor, pol, w, l, nf=1, **kw):
@@ -83,43 +83,39 @@ def build(sizes=None):
     _place_stack(cell, n2, n2_x, ny0)
     _place_stack(cell, n2, n1_x, ny0)
 
-    # --- pmos stacks inside the 3.3 V NWell
+    # --- one pmos stack inside the 3.3 V NWell: N |P2| VDDH |PO| X |PO| VDDH |P1| NB,
+    # the NWell tie left of it
     pw = sz["p_w"]
     if py0 + pw > T.hv_p_y1 + 1e-9:
         raise ValueError(f"pmos w={pw} um exceeds the pmos band {T.hv_p_y1 - py0:.2f} um")
-    sa = _stack("hv", "p", pw, sz["cross_l"], 2, lengths=(sz["cross_l"], sz["out_p_l"]))
-    sa_x = snap(X_PIN_X - sa.diff_center(2))                      # X diffusion on the M2 track
-    sa_psd_end = sa_x + max(sa.length + rule("pSD.c"), sa.gate_x(1)[1] + rule("pSD.i1"))
-    cnt_c = rule("Cnt.c.digibnd")
-    tie_x0 = snap(max(sa_x + sa.length + rule("Act.b"), sa_psd_end + rule("pSD.d1"),
-                      sa_psd_end + rule("Cnt.g1") - cnt_c))
-    tie_w = snap(a + 2 * rule("Cnt.c.digibnd"))
-    sb = _stack("hv", "p", pw, sz["cross_l"], 1)
-    sb_x = snap(tie_x0 + tie_w + max(rule("Act.b"), rule("pSD.d1") + rule("pSD.c"),
-                                     rule("Cnt.g1") - cnt_c + rule("pSD.c")))
+    lens = (sz["cross2_l"], sz["out_p_l"], sz["out_p_l"], sz["cross1_l"])
+    sp = _stack("hv", "p", pw, max(lens), 4, lengths=lens)
     nx0, _, nx1, _ = hv_nwell_box(w)
-    enc = rule("NW.c1.dig")
-    if sa_x < nx0 + enc - 1e-9 or sb_x + sb.length > nx1 - enc + 1e-9:
-        raise ValueError(f"pmos stacks {sa_x:.2f}..{sb_x + sb.length:.2f} um leave the 3.3 V NWell "
-                         f"{nx0:.2f}..{nx1:.2f} um less NW.c1.dig; widen the cell")
-    _place_stack(cell, sa, sa_x, py0)
-    _place_stack(cell, sb, sb_x, py0)
+    cnt_c, enc = rule("Cnt.c.digibnd"), rule("NW.c1.dig")
+    tie_w = snap(a + 2 * cnt_c)
+    tie_x0 = snap(nx0 + rule("NW.e1.dig"))
+    # tie -> pmos Activ: Act.b, and pSD (pSD.c before the pmos) Cnt.g1 past the tie's contact
+    gap = max(rule("Act.b"), rule("pSD.c") + rule("Cnt.g1") - cnt_c, rule("pSD.c") + rule("pSD.d1"))
+    sp_x = snap(tie_x0 + tie_w + gap)
+    if sp_x + sp.length > nx1 - enc + 1e-9:
+        raise ValueError(f"pmos stack {sp_x:.2f}..{sp_x + sp.length:.2f} um does not fit the 3.3 V NWell "
+                         f"{nx0:.2f}..{nx1:.2f} um with its tie; widen the cell")
+    _place_stack(cell, sp, sp_x, py0)
     # pSD of the pmos band reaches up to the top-rail strip (pSD.b: no gap under 0.31)
-    rect(cell, "pSD", sa_x - rule("pSD.c"), py0 + pw, sa_psd_end, T.height - T.psd_rail_half)
-    sb_psd = (sb_x - rule("pSD.c"), sb_x + max(sb.length + rule("pSD.c"), sb.gate_x(0)[1] + rule("pSD.i1")))
-    rect(cell, "pSD", sb_psd[0], py0 + pw, sb_psd[1], T.height - T.psd_rail_half)
-    # NWell tie between the stacks
+    psd_x0 = sp_x - rule("pSD.c")
+    psd_x1 = sp_x + max(sp.length + rule("pSD.c"), sp.gate_x(3)[1] + rule("pSD.i1"))
+    rect(cell, "pSD", psd_x0, py0 + pw, psd_x1, T.height - T.psd_rail_half)
     place(cell, "TieRow", {"kind": "ntap", "length": pw, "height": tie_w, "pitch": a + rule("Cnt.b"),
                            "first": snap(pw / 2), "psd": False, "vertical": True}, tie_x0, py0)
     tie_xc = snap(tie_x0 + tie_w / 2)
 
-    # --- output nmos NO under PO, gates joined between the bands
+    # --- output nmos NO under the left PO finger, gates joined between the bands
     on = sz["out_n"]
     if ny0 + on["w"] > T.hv_n_y1 + 1e-9:
         raise ValueError(f"output nmos w={on['w']} um exceeds the nmos band {T.hv_n_y1 - ny0:.2f} um")
     no = _stack("hv", "n", on["w"], on["l"], 1)
-    po_g = sa.gate_x(1)
-    po_c = sa_x + (po_g[0] + po_g[1]) / 2
+    po_g = sp.gate_x(1)
+    po_c = sp_x + (po_g[0] + po_g[1]) / 2
     no_x = snap(po_c - (no.gate_x(0)[0] + no.gate_x(0)[1]) / 2)
     _place_stack(cell, no, no_x, ny0)
     gl = min(on["l"], sz["out_p_l"])
@@ -151,54 +147,56 @@ def build(sizes=None):
     rect(cell, "Metal1", l_vss[0], bus_y0, no_vss[2], bus_y1)
     rect(cell, "Metal1", no_vss[0], bus_y0, no_vss[2], no_vss[3])
 
-    # N: N2 drain -> stack A's N diffusion -> P1 gate, in the channel between the bands
+    # N: N2 drain -> the stack's N diffusion -> P1 gate, in the channel between the bands
     ch_y1 = snap(py0 - rule("Cnt.e"))
     ch_y0 = snap(ch_y1 - a)
     n2_d = _strap(n2, n2_x, ny0, 1)
-    sa_n = _strap(sa, sa_x, py0, 0)
-    p1_g = sb.gate_x(0)
-    p1_c = snap(sb_x + (p1_g[0] + p1_g[1]) / 2)
+    sp_n = _strap(sp, sp_x, py0, 0)
+    p1_g = sp.gate_x(3)
+    p1_c = snap(sp_x + (p1_g[0] + p1_g[1]) / 2)
     gate_contact(cell, p1_c, snap((ch_y0 + ch_y1) / 2))
-    rect(cell, "GatPoly", sb_x + p1_g[0], snap((ch_y0 + ch_y1) / 2), sb_x + p1_g[1], py0)
+    rect(cell, "GatPoly", sp_x + p1_g[0], snap((ch_y0 + ch_y1) / 2), sp_x + p1_g[1], py0)
     rect(cell, "Metal1", n2_d[0], ch_y0, p1_c + a / 2 + rule("M1.c1"), ch_y1)
-    rect(cell, "Metal1", sa_n[0], ch_y0, sa_n[2], sa_n[3])
+    rect(cell, "Metal1", sp_n[0], ch_y0, sp_n[2], sp_n[3])
 
-    # VDDH: via stacks from stack A's source and from the tie + stack B's source to Metal3
+    # VDDH: via stacks from the tie and from both pmos source diffusions to Metal3
     v = rule("V1.a")
     vy = snap(T.vddh_y - T.vddh_w / 2 + 0.005 + v / 2)
-    sa_vddh = sa_x + sa.diff_center(1)
-    _via1_m1(cell, sa_vddh, vy)
-    via_stack(cell, sa_vddh, vy, "Metal3")
-    sb_vddh = _strap(sb, sb_x, py0, 0)
-    tie_m1 = (tie_xc - a / 2, sb_vddh[1], tie_xc + a / 2, sb_vddh[3])
-    rect(cell, "Metal1", *tie_m1)
-    bridge_x = snap((tie_xc + sb_vddh[0] + a / 2) / 2)
-    rect(cell, "Metal1", tie_m1[0], sb_vddh[1], sb_vddh[2], sb_vddh[3])
-    _via1_m1(cell, bridge_x, vy)
-    via_stack(cell, bridge_x, vy, "Metal3")
+    tie_strap = _strap(sp, sp_x, py0, 1)            # same contact span as the pmos band
+    rect(cell, "Metal1", tie_xc - a / 2, tie_strap[1], tie_xc + a / 2, tie_strap[3])
+    vddh_x = [tie_xc, sp_x + sp.diff_center(1), sp_x + sp.diff_center(3)]
+    for x in vddh_x:
+        _via1_m1(cell, x, vy)
+        via_stack(cell, x, vy, "Metal3")
 
-    # NB: stack B drain -> N1 drain along the pmos band; up to the P2/PO gates above it
+    # NB: the stack's NB diffusion -> N1 drain along the pmos band; up to the P2/PO gates
     top_y1 = snap(T.height - T.rail_w / 2 - rule("M1.e"))
     top_y0 = snap(max(vy + VIA_M1_HALF + m1b, py0 + pw + rule("Cnt.e")))
-    sb_nb = _strap(sb, sb_x, py0, 1)
+    sp_nb = _strap(sp, sp_x, py0, 4)
     n1_d = _strap(n2, n1_x, ny0, 0)
-    rect(cell, "Metal1", sb_nb[0], sb_nb[1], n1_d[2], sb_nb[3])
-    rect(cell, "Metal1", sb_nb[0], sb_nb[1], sb_nb[2], top_y1)
-    g0, g1 = sa.gate_x(0), sa.gate_x(1)
-    rect(cell, "GatPoly", sa_x + g0[0], top_y0 - rule("Cnt.d"), sa_x + g1[1], top_y0 + a + rule("Cnt.d"))
-    gate_contact(cell, sa_vddh, snap(top_y0 + a / 2))
-    rect(cell, "Metal1", sa_vddh - a / 2 - rule("M1.c1"), top_y0, sb_nb[2], top_y1)
+    rect(cell, "Metal1", sp_nb[0], sp_nb[1], n1_d[2], sp_nb[3])
+    rect(cell, "Metal1", sp_nb[0], sp_nb[1], sp_nb[2], top_y1)
+    g0, g2 = sp.gate_x(0), sp.gate_x(2)
+    rect(cell, "GatPoly", sp_x + g0[0], top_y0 - rule("Cnt.d"), sp_x + g2[1], top_y0 + a + rule("Cnt.d"))
+    nb_gc = vddh_x[1]
+    gate_contact(cell, nb_gc, snap(top_y0 + a / 2))
+    rect(cell, "Metal1", nb_gc - a / 2 - rule("M1.c1"), top_y0, sp_nb[2], top_y1)
 
-    # X: NO drain and PO drain joined on Metal2, the output pin
+    # X: NO drain and the PO drain joined on Metal2, the output pin, widened over the
+    # nearest Metal2 track so the router reaches it on the track grid
+    x_c = sp_x + sp.diff_center(2)
     no_x_strap = _strap(no, no_x, ny0, 1)
-    sa_x_strap = _strap(sa, sa_x, py0, 2)
+    sp_x_strap = _strap(sp, sp_x, py0, 2)
     ya = snap((no_x_strap[1] + no_x_strap[3]) / 2)
-    yb = snap((sa_x_strap[1] + sa_x_strap[3]) / 2)
+    yb = snap((sp_x_strap[1] + sp_x_strap[3]) / 2)
     for y in (ya, yb):
-        _via1_m1(cell, X_PIN_X, y)
-        rect(cell, "Via1", X_PIN_X - v / 2, y - v / 2, X_PIN_X + v / 2, y + v / 2)
+        _via1_m1(cell, x_c, y)
+        rect(cell, "Via1", x_c - v / 2, y - v / 2, x_c + v / 2, y + v / 2)
     half = snap(v / 2 + 0.045)
-    pin(cell, "Metal2", "X", X_PIN_X - half, ya - v / 2 - rule("Mn.c1"), X_PIN_X + half, yb + v / 2 + rule("Mn.c1"))
+    track = snap(round(x_c / T.m2_pitch_x) * T.m2_pitch_x)
+    wire = rule("Mn.a") / 2
+    pin(cell, "Metal2", "X", min(x_c - half, track - wire), ya - v / 2 - rule("Mn.c1"),
+        max(x_c + half, track + wire), yb + v / 2 + rule("Mn.c1"))
 
     # lower half: AN and A in the channel between the lv nmos and pmos
     an_n = _strap(inv_n, inv_x, n_y0, 0)

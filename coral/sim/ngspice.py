@@ -32,6 +32,9 @@ def model_lines(corner: Corner) -> str:
 _MEAS = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.I | re.M)
 
 
+_NOT_MEASURES = {"stack", "temp", "tnom"}
+
+
 class SimError(RuntimeError):
     pass
 
@@ -51,8 +54,10 @@ def run(deck: str, run_dir: Path, name: str = "deck") -> dict:
                           env=kit.kit_env(), capture_output=True, text=True)
     out = proc.stdout + proc.stderr
     (run_dir / f"{name}.log").write_text(out)
-    failed = re.findall(r"^\s*(?:Error: )?measure\s+(\S+)\s+failed|^\s*(\S+)\s*=\s*failed", out, re.I | re.M)
+    # ngspice 45: "Error: measure  tpd  find(AT) : out of interval", ".meas tran tpd ... failed!"
+    failed = re.findall(r"^\s*Error: measure\s+(\S+)|^\s*\.meas\S*\s+\S+\s+(\S+).*failed", out, re.I | re.M)
+    failed = list(dict.fromkeys(a or b for a, b in failed))
     if proc.returncode != 0 or failed:
         raise SimError(f"ngspice {run_dir}/{name}.sp: rc={proc.returncode}, failed: {failed}\n"
                        + "\n".join(out.splitlines()[-15:]))
-    return {k.lower(): float(v) for k, v in _MEAS.findall(out)}
+    return {k.lower(): float(v) for k, v in _MEAS.findall(out) if k.lower() not in _NOT_MEASURES}

@@ -1,0 +1,235 @@
+"""Run the characterisation sweeps: one transient deck per (slew, load) point, one
+operating-point deck per input state; parallel over a pool of workers, each in its own
+run folder (ngspice with one thread, kit .spiceinit beside the deck: coral.sim.ngspice)."""
+import os
+import queue
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from pathlib import Path
+
+from coral.char.cells import ShifterSpec, spec_for
+from coral.char.netlist import load_subckt
+from coral.char.result import DELAY_PCT, SLEW_HIGH_PCT, SLEW_LOW_PCT, CellChar
+from coral.sim import ngspice
+
+# Table indices: input slews (20-80 %, ns) from a fast kit driver to a weak, long-wired one;
+# loads (pF) from one kit input to a 3.3 V net with a few fanouts and wire.
+SLEWS_NS = (0.02, 0.06, 0.15, 0.35, 0.8)
+LOADS_PF = (0.002, 0.005, 0.012, 0.025, 0.05)
+
+TSTEP_PS = 2          # 5 ps moves delays by ~0.1 ps, 20 ps by ~2 ps: 2 ps keeps well inside 0.5 ps
+SETTLE_NS = 8.0       # after an input edge: slow corner, 50 fF load settles in ~3 ns
+SETTLED_FRAC = 0.01   # output must be within 1 % of its rail when the next edge starts
+EDGE_AT_NS = 1.0
+
+
+class CharError(RuntimeError):
+    pass
+
+
+def _ramp_ns(slew_ns):
+    """Full-swing ramp time of an ideal source whose 20-80 % time is `slew_ns`."""
+    return slew_ns / ((SLEW_HIGH_PCT - SLEW_LOW_PCT) / 100.0)
+
+
+def _nodes(spec: ShifterSpec):
+    nodes = {spec.inp: "a_in", spec.out: "x_out", spec.ground: "0"}
+    nodes.update({rail: rail.lower() for rail in spec.power_pins})
+    return nodes
+
+
+def _supplies(spec, corner):
+    rails = rail_volts(spec, corner)
+    return "\n".join(f"v{r.lower()} {r.lower()} 0 {rails[r]}" for r in spec.power_pins)
+
+
+def rail_volts(spec, corner):
+    """pg pin -> volts at this corner (the shifter's in rail is the core VDD)."""
+    return {spec.in_rail: corner.vdd, spec.out_rail: corner.vddh, spec.ground: 0.0}
+
+
+def point_deck(subckt, spec: ShifterSpec, corner, slew_ns, load_pf):
+    """Input rises at EDGE_AT_NS, falls one window later; measures both arcs, the
+    charge drawn from each rail and from the input source in each window."""
+    vin, vout = corner.vdd, corner.vddh
+    ramp = _ramp_ns(slew_ns)
+    window = ramp + SETTLE_NS
+    t_r, t_f = EDGE_AT_NS, EDGE_AT_NS + window
+    stop = t_f + window
+    out_r, out_f = ("fall", "rise") if spec.inverting else ("rise", "fall")
+    lo, hi, mid = SLEW_LOW_PCT / 100 * vout, SLEW_HIGH_PCT / 100 * vout, DELAY_PCT / 100
+    lines = [
+        f"* {spec.name} {corner.name} slew {slew_ns} ns load {load_pf} pF",
+        ngspice.model_lines(corner),
+        subckt.text,
+        _supplies(spec, corner),
+        f"vin a_in 0 pwl(0 0 {t_r}n 0 {t_r + ramp}n {vin} {t_f}n {vin} {t_f + ramp}n 0)",
+        subckt.instance("xdut", _nodes(spec)),
+        f"cload x_out 0 {load_pf}p",
+        f".tran {TSTEP_PS}p {stop}n",
+        f".meas tran d_in_r trig v(a_in) val={mid * vin} rise=1 targ v(x_out) val={mid * vout} {out_r}=1",
+        f".meas tran d_in_f trig v(a_in) val={mid * vin} fall=1 targ v(x_out) val={mid * vout} {out_f}=1",
+        f".meas tran t_out_rise trig v(x_out) val={lo} rise=1 targ v(x_out) val={hi} rise=1",
+        f".meas tran t_out_fall trig v(x_out) val={hi} fall=1 targ v(x_out) val={lo} fall=1",
+        f".meas tran q_in_r integ i(vin) from={t_r}n to={t_f}n",
+        f".meas tran q_in_f integ i(vin) from={t_f}n to={stop}n",
+        f".meas tran v_out_after_r find v(x_out) at={t_f}n",
+        f".meas tran v_out_after_f find v(x_out) at={stop - 0.01}n",
+    ]
+    for rail in spec.power_pins:
+        r = rail.lower()
+        lines += [f".meas tran q_{r}_r integ i(v{r}) from={t_r}n to={t_f}n",
+                  f".meas tran q_{r}_f integ i(v{r}) from={t_f}n to={stop}n"]
+    lines.append(".end\n")
+    return "\n".join(lines), window
+
+
+def leakage_deck(subckt, spec, corner, input_high):
+    lines = [
+        f"* {spec.name} {corner.name} leakage, {spec.inp}={int(input_high)}",
+        ngspice.model_lines(corner),
+        subckt.text,
+        _supplies(spec, corner),
+        f"vin a_in 0 {corner.vdd if input_high else 0.0}",
+        subckt.instance("xdut", _nodes(spec)),
+        ".control", "set num_threads=1", "op",
+    ]
+    for rail in spec.power_pins:
+        r = rail.lower()
+        lines += [f"let leak_{r} = -v({r})*i(v{r})*1e12", f"print leak_{r}"]
+    lines += ["quit", ".endc", ".end\n"]
+    return "\n".join(lines)
+
+
+def _need(meas, keys, where):
+    missing = [k for k in keys if k not in meas]
+    if missing:
+        raise CharError(f"{where}: ngspice gave no {missing} (see its .log)")
+
+
+def simulate_point(subckt, spec, corner, slew_ns, load_pf, run_dir, name="point"):
+    """One transient at (slew, load): delays/transitions in ns, energy per rail and
+    window in pJ (charge drawn x rail voltage, nothing subtracted yet), input charge in pC."""
+    deck, window = point_deck(subckt, spec, corner, slew_ns, load_pf)
+    meas = ngspice.run(deck, run_dir, name)
+    rails = spec.power_pins
+    keys = ["d_in_r", "d_in_f", "t_out_rise", "t_out_fall", "q_in_r", "q_in_f",
+            "v_out_after_r", "v_out_after_f"] + [f"q_{r.lower()}_{e}" for r in rails for e in "rf"]
+    where = f"{Path(run_dir) / name}.sp"
+    _need(meas, keys, where)
+    vout = corner.vddh
+    end_r, end_f = (0.0, vout) if spec.inverting else (vout, 0.0)
+    for key, want in (("v_out_after_r", end_r), ("v_out_after_f", end_f)):
+        if abs(meas[key] - want) > SETTLED_FRAC * vout:
+            raise CharError(f"{where}: output {meas[key]:.3f} V at the end of a window, want {want} V "
+                            f"within {SETTLED_FRAC:.0%}: window {window:.2f} ns too short or cell broken")
+    volts = rail_volts(spec, corner)
+    return {
+        "slew": slew_ns, "load": load_pf, "window": window,
+        "cell_rise" if not spec.inverting else "cell_fall": meas["d_in_r"] * 1e9,
+        "cell_fall" if not spec.inverting else "cell_rise": meas["d_in_f"] * 1e9,
+        "rise_transition": meas["t_out_rise"] * 1e9,
+        "fall_transition": meas["t_out_fall"] * 1e9,
+        "q_in_r": -meas["q_in_r"] * 1e12, "q_in_f": meas["q_in_f"] * 1e12,
+        "energy": {r: {"in_rise": -meas[f"q_{r.lower()}_r"] * volts[r] * 1e12,
+                       "in_fall": -meas[f"q_{r.lower()}_f"] * volts[r] * 1e12} for r in rails},
+    }
+
+
+def simulate_leakage(subckt, spec, corner, input_high, run_dir):
+    """Static power per power rail, pW."""
+    name = f"leak_{int(input_high)}"
+    meas = ngspice.run(leakage_deck(subckt, spec, corner, input_high), run_dir, name)
+    keys = [f"leak_{r.lower()}" for r in spec.power_pins]
+    _need(meas, keys, f"{Path(run_dir) / name}.sp")
+    return {r: meas[f"leak_{r.lower()}"] for r in spec.power_pins}
+
+
+def _pool_map(jobs, run_dir, workers, label):
+    """Run jobs (callables taking a run folder) on `workers` threads, each thread owning
+    its own folder run_dir/w<k>; print a progress line per finished job."""
+    folders = queue.Queue()
+    for k in range(workers):
+        folders.put(Path(run_dir) / f"w{k}")
+    done, total, t0 = 0, len(jobs), time.time()
+
+    def run_one(job):
+        folder = folders.get()
+        try:
+            return job(folder)
+        finally:
+            folders.put(folder)
+
+    results = [None] * total
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(run_one, job): i for i, job in enumerate(jobs)}
+        for fut in as_completed(futures):
+            results[futures[fut]] = fut.result()
+            done += 1
+            print(f"[char] {label}: {done}/{total} done, {time.time() - t0:.1f} s", flush=True)
+    return results
+
+
+def characterise(cell, netlist, corner="typ", run_dir="run/char", slews=SLEWS_NS, loads=LOADS_PF,
+                 workers=None) -> CellChar:
+    """Characterise `cell` from `netlist` (CDL or SPICE, connected by pin name) at `corner`
+    ("typ"/"slow").  workers defaults to os.cpu_count()."""
+    spec = spec_for(cell)
+    if not isinstance(spec, ShifterSpec):
+        raise CharError(f"{cell} is a physical-only cell: nothing to simulate")
+    if corner not in ngspice.CORNERS:
+        raise CharError(f"corner {corner!r}; known: {', '.join(ngspice.CORNERS)}")
+    if len(slews) < 3 or len(loads) < 3:
+        raise CharError(f"need at least 3 slews and 3 loads, got {len(slews)} x {len(loads)}")
+    if list(slews) != sorted(slews) or list(loads) != sorted(loads) or min(slews) <= 0 or min(loads) <= 0:
+        raise CharError(f"slews {slews} and loads {loads} must be positive and increasing")
+    crn = ngspice.CORNERS[corner]
+    subckt = load_subckt(netlist, cell)
+    workers = max(1, workers or os.cpu_count() or 1)
+    label = f"{cell} {crn.name}"
+    print(f"[char] {label}: {len(slews)}x{len(loads)} points + 2 leakage runs on {workers} workers, "
+          f"netlist {netlist}", flush=True)
+
+    def point_job(i, j):
+        return lambda folder: simulate_point(subckt, spec, crn, slews[i], loads[j], folder, f"pt_{i}_{j}")
+
+    def leak_job(high):
+        return lambda folder: simulate_leakage(subckt, spec, crn, high, folder)
+
+    grid = [(i, j) for i in range(len(slews)) for j in range(len(loads))]
+    jobs = [leak_job(False), leak_job(True)] + [point_job(i, j) for i, j in grid]
+    results = _pool_map(jobs, run_dir, workers, label)
+    leak_lo, leak_hi = results[0], results[1]
+    points = {ij: r for ij, r in zip(grid, results[2:])}
+
+    volts = rail_volts(spec, crn)
+    out_high_when = f"!{spec.inp}" if spec.inverting else spec.inp
+    out_low_when = spec.inp if spec.inverting else f"!{spec.inp}"
+    char = CellChar(cell=cell, corner=corner, corner_name=crn.name, process=crn.mos,
+                    temperature=crn.temp, rails=volts, slews=list(slews), loads=list(loads),
+                    netlist=str(netlist))
+    char.leakage = {f"!{spec.inp}": leak_lo, spec.inp: leak_hi}
+    leak_after = {"in_rise": leak_hi, "in_fall": leak_lo}   # state the window settles into
+    out_edge = {"in_rise": "fall" if spec.inverting else "rise",
+                "in_fall": "rise" if spec.inverting else "fall"}
+
+    def table(fn):
+        return [[fn(points[(i, j)]) for j in range(len(loads))] for i in range(len(slews))]
+
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        char.tables[name] = table(lambda p, n=name: p[n])
+    for edge in ("in_rise", "in_fall"):
+        group = f"{out_edge[edge]}_power"
+        char.power[group] = {}
+        for rail in spec.power_pins:
+            def internal(p, rail=rail, edge=edge):
+                e = p["energy"][rail][edge]
+                e -= leak_after[edge][rail] * p["window"] * 1e-9        # pW x ns -> pJ
+                if rail == spec.out_rail and out_edge[edge] == "rise":
+                    e -= p["load"] * volts[rail] ** 2   # load charge: the tool's switching power
+                return e
+            char.power[group][rail] = table(internal)
+    n = len(grid)
+    char.rise_capacitance = sum(p["q_in_r"] for p in points.values()) / n / volts[spec.in_rail]
+    char.fall_capacitance = sum(p["q_in_f"] for p in points.values()) / n / volts[spec.in_rail]
+    return char

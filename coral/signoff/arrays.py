@@ -1,0 +1,182 @@
+"""Test layouts for sign-off, built from build/gds/*.gds into a run folder:
+
+- in_context(cell): tap | cell | tap, abutted on the 0.48 site grid.  The shifter is tapless,
+  so its wells are only tied in this context (used by DRC, NW.b1 and LVS).
+- abutment_array(): tap | shifter R0 | shifter MY | shifter R0 | tap, with a row of kit
+  stdcells below (flipped MX: VSS on y=0) and above (R0: VSS on y=7.56).
+
+Kit cells are read from the kit GDS and placed as instances (only in the run folder).
+
+    python -m coral.signoff.arrays --run-dir D [--cell CELL]
+"""
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from coral import kit
+from coral.tech import LAYERS, TEMPLATE, to_dbu
+
+REPO = Path(__file__).resolve().parents[2]
+GDS_DIR = REPO / "build" / "gds"
+TAP = "coral_tap_dh"
+SHIFTER = "coral_ls_up_xc_x1"
+KIT_ROW_PATTERN = ("sg13g2_inv_1", "sg13g2_nand2_1")   # repeated, the rest filled with fill_1
+KIT_FILL = "sg13g2_fill_1"
+
+
+def resolve_gds(cell_or_gds, topcell=None):
+    """(gds path, top cell) from a cell name (build/gds/<cell>.gds) or a GDS path."""
+    text = str(cell_or_gds)
+    path = Path(text)
+    if path.suffix in (".gds", ".gz", ".oas") or path.is_file():
+        if not path.is_file():
+            raise FileNotFoundError(f"GDS {path} does not exist")
+        if topcell is None:
+            ly = db.Layout()
+            ly.read(str(path))
+            tops = [c.name for c in ly.top_cells()]
+            if len(tops) != 1:
+                raise ValueError(f"{path} has {len(tops)} top cells {tops}; give --topcell")
+            topcell = tops[0]
+        return path.resolve(), topcell
+    path = GDS_DIR / f"{text}.gds"
+    if not path.is_file():
+        raise FileNotFoundError(f"cell {text!r}: {path} missing (run `make cells`)")
+    return path.resolve(), topcell or text
+
+
+def prboundary(cell: db.Cell) -> db.Box:
+    box = cell.bbox_per_layer(cell.layout().layer(*LAYERS["prBoundary"]))
+    if box.empty():
+        raise ValueError(f"cell {cell.name} has no prBoundary {LAYERS['prBoundary']}")
+    return box
+
+
+def import_cell(target: db.Layout, gds: Path, name: str) -> db.Cell:
+    """Copy cell `name` (and its subtree) from `gds` into `target` under the same name.
+    Reading into a separate layout first keeps equally named sub cells of different files
+    (PCell variants) apart."""
+    if target.has_cell(name):
+        return target.cell(name)
+    src = db.Layout()
+    src.read(str(gds))
+    if not src.has_cell(name):
+        raise ValueError(f"{gds} has no cell {name!r}")
+    if abs(src.dbu - target.dbu) > 1e-12:
+        raise ValueError(f"{gds}: dbu {src.dbu} differs from {target.dbu}")
+    cell = target.create_cell(name)
+    cell.copy_tree(src.cell(name))
+    return cell
+
+
+def _new_layout() -> db.Layout:
+    ly = db.Layout()
+    ly.dbu = 0.001
+    return ly
+
+
+def _check_site(cell: db.Cell) -> int:
+    box = prboundary(cell)
+    site = to_dbu(TEMPLATE.site_w)
+    if box.left != 0 or box.bottom != 0 or box.width() % site:
+        raise ValueError(f"{cell.name}: prBoundary {box} not at origin or width not a multiple "
+                         f"of the {TEMPLATE.site_w} um site")
+    return box.width()
+
+
+def _place_row(top: db.Cell, cells, mirror_x: bool, y: int) -> int:
+    """Place cells left to right from x=0; mirror=True flips about the x axis (MX)."""
+    x = 0
+    for cell in cells:
+        w = prboundary(cell).width()
+        trans = db.Trans(db.Trans.M0, x, y) if mirror_x else db.Trans(x, y)
+        top.insert(db.CellInstArray(cell.cell_index(), trans))
+        x += w
+    return x
+
+
+def _place_dh(top: db.Cell, sequence) -> int:
+    """sequence: (cell, mirrored_about_y).  MY cells are placed so they still span x..x+w."""
+    x = 0
+    for cell, my in sequence:
+        w = _check_site(cell)
+        trans = db.Trans(db.Trans.M90, x + w, 0) if my else db.Trans(x, 0)
+        top.insert(db.CellInstArray(cell.cell_index(), trans))
+        x += w
+    return x
+
+
+def _write(ly: db.Layout, top: db.Cell, run_dir, flat=False) -> Path:
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    if flat:
+        top.flatten(True)
+    path = run_dir / f"{top.name}.gds"
+    opts = db.SaveLayoutOptions()
+    opts.select_cell(top.cell_index())   # only this tree, not the whole kit library
+    ly.write(str(path), opts)
+    return path
+
+
+def in_context(cell: str = SHIFTER, run_dir=".", tap: str = TAP, flat=False,
+               gds_dir: Path = GDS_DIR) -> Path:
+    """tap | cell | tap as run_dir/ctx_<cell>.gds (top cell ctx_<cell>)."""
+    ly = _new_layout()
+    tap_c = import_cell(ly, Path(gds_dir) / f"{tap}.gds", tap)
+    cell_c = import_cell(ly, Path(gds_dir) / f"{cell}.gds", cell)
+    top = ly.create_cell(f"ctx_{cell}")
+    _place_dh(top, [(tap_c, False), (cell_c, False), (tap_c, False)])
+    return _write(ly, top, run_dir, flat)
+
+
+def kit_row_cells(ly: db.Layout, width: int):
+    """Kit cells tiling `width` (dbu): inv_1, nand2_1, ... then fill_1 to the end."""
+    gds = kit.stdcell_gds()
+    if not gds.is_file():
+        raise kit.NoKit(f"kit stdcell GDS missing: {gds}")
+    pattern = [import_cell(ly, gds, n) for n in KIT_ROW_PATTERN]
+    fill = import_cell(ly, gds, KIT_FILL)
+    cells, x, i = [], 0, 0
+    while True:
+        c = pattern[i % len(pattern)]
+        if x + prboundary(c).width() > width:
+            break
+        cells.append(c)
+        x += prboundary(c).width()
+        i += 1
+    fw = prboundary(fill).width()
+    if (width - x) % fw:
+        raise ValueError(f"row width {width} dbu is not a multiple of {KIT_FILL} width {fw}")
+    cells += [fill] * ((width - x) // fw)
+    return cells
+
+
+def abutment_array(run_dir=".", shifter: str = SHIFTER, tap: str = TAP,
+                   gds_dir: Path = GDS_DIR, name: str = "array_abut") -> Path:
+    """tap, shifter R0, MY, R0, tap; kit rows abutting below (MX) and above (R0)."""
+    ly = _new_layout()
+    tap_c = import_cell(ly, Path(gds_dir) / f"{tap}.gds", tap)
+    sh_c = import_cell(ly, Path(gds_dir) / f"{shifter}.gds", shifter)
+    top = ly.create_cell(name)
+    width = _place_dh(top, [(tap_c, False), (sh_c, False), (sh_c, True), (sh_c, False), (tap_c, False)])
+    cells = kit_row_cells(ly, width)
+    _place_row(top, cells, True, 0)                             # below: VSS rail on y=0
+    _place_row(top, cells, False, to_dbu(TEMPLATE.height))      # above: VSS rail on y=7.56
+    return _write(ly, top, run_dir)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description="build sign-off test layouts")
+    ap.add_argument("--run-dir", required=True)
+    ap.add_argument("--cell", default=SHIFTER)
+    ap.add_argument("--gds-dir", default=str(GDS_DIR))
+    args = ap.parse_args(argv)
+    print(in_context(args.cell, args.run_dir, gds_dir=Path(args.gds_dir)))
+    print(abutment_array(args.run_dir, args.cell, gds_dir=Path(args.gds_dir)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,248 @@
+"""Simulation bench for one coral level-shifter cell at one corner.
+
+The cell netlist is either a hand-written CDL (pre-layout; `M` device lines become kit
+subcircuit calls) or a Magic-extracted spice file.  The bench connects it by pin NAME,
+because Magic, kpex and CDL order the ports differently.
+
+measure(...)      delays, output transitions, static VDDH current, average supply power
+vectors(...)      a fixed pseudo-random A sequence through ngspice -> sampled X bits
+verilog_vectors() the same sequence through a Verilog model in Icarus -> sampled X bits
+"""
+import argparse
+import random
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from coral import kit
+from coral.sim import ngspice
+from coral.sim.ngspice import CORNERS, Corner
+
+PINS = ("A", "X", "VDD", "VDDH", "VSS")
+SUBSTRATE_PORTS = ("VSUBS", "SUB", "SUB!")   # Magic may bring the substrate out: it is VSS
+LOAD_F = 5e-15
+PERIOD_S = 10e-9        # 100 MHz pulse train; also one vector period
+EDGE_S = 50e-12         # input edge 0-100 %, as from a 1.2 V-domain driver
+SEED = 20261
+N_VECTORS = 32
+SAMPLE_BEFORE_END_S = 0.5e-9
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# --- netlist handling -----------------------------------------------------------------------
+def _cdl_to_spice(text: str) -> str:
+    """CDL `MN0 d g s b sg13_lv_nmos ...` -> spice `XMN0 d g s b sg13_lv_nmos ...`
+    (kit devices are subcircuits); `*.PININFO` stays a comment."""
+    return re.sub(r"^(M\S+)", r"X\1", text, flags=re.M | re.I)
+
+
+def cell_subckt(cell: str, netlist: Path) -> tuple[str, list[str]]:
+    """The spice text of `netlist` (CDL converted) and the port names of subckt `cell`."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise BenchError(f"netlist {netlist} does not exist")
+    text = netlist.read_text()
+    if netlist.suffix.lower() == ".cdl":
+        text = _cdl_to_spice(text)
+    text = re.sub(r"\n\+", " ", text)   # join continuation lines before reading the header
+    m = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, re.I | re.M)
+    if not m:
+        raise BenchError(f"no .subckt {cell} in {netlist}")
+    ports = [p for p in m.group(1).split() if "=" not in p]
+    return text, ports
+
+
+def instance_line(cell: str, ports: list[str]) -> str:
+    """X line connecting the cell's ports by name to the bench nets a x vdd vddh 0."""
+    nets = {"A": "a", "X": "x", "VDD": "vdd", "VDDH": "vddh", "VSS": "0"}
+    conn = []
+    for p in ports:
+        up = p.upper()
+        if up in nets:
+            conn.append(nets[up])
+        elif up in SUBSTRATE_PORTS:
+            conn.append("0")
+        else:
+            raise BenchError(f"cell {cell} port {p!r} is not one of {PINS} (or a substrate port)")
+    missing = set(PINS) - {p.upper() for p in ports}
+    if missing:
+        raise BenchError(f"cell {cell} lacks pins {sorted(missing)}; ports are {ports}")
+    return f"Xdut {' '.join(conn)} {cell}\nCload x 0 {LOAD_F}\n"
+
+
+def _deck(title: str, cell: str, netlist: Path, corner: Corner, source_a: str, analysis: str) -> str:
+    text, ports = cell_subckt(cell, netlist)
+    body = re.sub(r"^\s*\.end\s*$", "", text, flags=re.I | re.M)   # the bench adds its own .end
+    return (f"* {title}: {cell} at {corner.name}\n"
+            + ngspice.model_lines(corner)
+            + f".param vdd={corner.vdd} vddh={corner.vddh}\n"
+            + body + "\n"
+            + instance_line(cell, ports)
+            + "Vvdd vdd 0 {vdd}\nVvddh vddh 0 {vddh}\n"
+            + source_a + analysis + ".end\n")
+
+
+def _corner(name: str) -> Corner:
+    if name not in CORNERS:
+        raise BenchError(f"corner {name!r} unknown; known: {', '.join(sorted(CORNERS))}")
+    return CORNERS[name]
+
+
+# --- measurements ----------------------------------------------------------------------------
+def _pulse_deck(cell, netlist, corner):
+    p, e = PERIOD_S, EDGE_S
+    src = f"Va a 0 PULSE(0 {{vdd}} {p / 2} {e} {e} {p / 2 - e} {p})\n"
+    # periods 2 and 3 are measured: the first settles the latch from its initial state
+    meas = f""".tran 2p {4 * p}
+.meas tran tplh TRIG v(a) VAL='vdd/2' RISE=2 TARG v(x) VAL='vddh/2' RISE=2
+.meas tran tphl TRIG v(a) VAL='vdd/2' FALL=2 TARG v(x) VAL='vddh/2' FALL=2
+.meas tran trise TRIG v(x) VAL='0.1*vddh' RISE=2 TARG v(x) VAL='0.9*vddh' RISE=2
+.meas tran tfall TRIG v(x) VAL='0.9*vddh' FALL=2 TARG v(x) VAL='0.1*vddh' FALL=2
+.meas tran ivdd AVG i(Vvdd) FROM={p} TO={3 * p}
+.meas tran ivddh AVG i(Vvddh) FROM={p} TO={3 * p}
+"""
+    return _deck("pulse train", cell, netlist, corner, src, meas)
+
+
+def _static_deck(cell, netlist, corner):
+    # .op per input level: a DC sweep would carry the latch state from point to point
+    return _deck("static", cell, netlist, corner, "Va a 0 {vdd}\n", f"""
+.control
+set num_threads=1
+alter Va dc=0
+op
+let ilo = i(Vvddh)
+print ilo
+alter Va dc={corner.vdd}
+op
+let ihi = i(Vvddh)
+print ihi
+.endc
+""")
+
+
+def measure(cell: str, netlist: Path, corner: str, run_dir: Path) -> dict:
+    """Delays and transitions (s), static VDDH current (A, into the cell) with A low / high,
+    average VDD and VDDH power (W) under a 100 MHz pulse train, 5 fF load."""
+    c = _corner(corner)
+    run_dir = Path(run_dir)
+    with ThreadPoolExecutor(2) as pool:     # one ngspice (one thread) per deck
+        pulse = pool.submit(ngspice.run, _pulse_deck(cell, netlist, c), run_dir / "pulse", "pulse")
+        static = pool.submit(_run_static, _static_deck(cell, netlist, c), run_dir / "static")
+        m, (ilo, ihi) = pulse.result(), static.result()
+    return {"corner": corner, "tplh": m["tplh"], "tphl": m["tphl"],
+            "trise": m["trise"], "tfall": m["tfall"],
+            "i_vddh_a_low": ilo, "i_vddh_a_high": ihi,
+            "p_vdd": -m["ivdd"] * c.vdd, "p_vddh": -m["ivddh"] * c.vddh}
+
+
+def _run_static(deck, run_dir):
+    ngspice.run(deck, run_dir, "static")
+    out = (Path(run_dir) / "static.log").read_text()
+    if re.search(r"singular matrix|source stepping failed", out, re.I):
+        # a floating node (e.g. an untied body or a cut net): the operating point is not real
+        raise BenchError(f"static run in {run_dir} did not converge cleanly: "
+                         + "; ".join(sorted(set(re.findall(r"singular matrix:.*", out)))))
+    vals = {k: float(v) for k, v in re.findall(r"^(ilo|ihi)\s*=\s*([-+0-9.eE]+)", out, re.M)}
+    if set(vals) != {"ilo", "ihi"}:
+        raise BenchError(f"static run in {run_dir} printed no ilo/ihi; see static.log")
+    # source current is negative when the source delivers it: report current into the cell
+    return -vals["ilo"], -vals["ihi"]
+
+
+# --- vector runs -----------------------------------------------------------------------------
+def vector_sequence(n: int = N_VECTORS, seed: int = SEED) -> list[int]:
+    """Fixed pseudo-random A values; both levels and both edges always present."""
+    rng = random.Random(seed)
+    return [0, 1, 0] + [rng.randint(0, 1) for _ in range(n - 3)]
+
+
+def vectors(cell: str, netlist: Path, corner: str, run_dir: Path, seq=None) -> list:
+    """Apply `seq` (one A value per 10 ns), sample X 0.5 ns before each period ends.
+    Returns 0/1 per vector, or 'x' when X sits between 10 % and 90 % of VDDH."""
+    c = _corner(corner)
+    seq = vector_sequence() if seq is None else seq
+    pts, level = ["0 0"], 0
+    for k, v in enumerate(seq):
+        t = k * PERIOD_S
+        pts += [f"{t} {level * c.vdd}", f"{t + EDGE_S} {v * c.vdd}"]
+        level = v
+    src = f"Va a 0 PWL({' '.join(pts[1:])})\n"
+    meas = f".tran 5p {len(seq) * PERIOD_S}\n" + "".join(
+        f".meas tran x{k} FIND v(x) AT={(k + 1) * PERIOD_S - SAMPLE_BEFORE_END_S}\n"
+        for k in range(len(seq)))
+    m = ngspice.run(_deck("vectors", cell, netlist, c, src, meas), Path(run_dir) / "vectors", "vectors")
+    bits = []
+    for k in range(len(seq)):
+        v = m[f"x{k}"] / c.vddh
+        bits.append(1 if v > 0.9 else 0 if v < 0.1 else "x")
+    return bits
+
+
+def verilog_vectors(cell: str, model: Path, run_dir: Path, seq=None) -> list:
+    """The same sequence through the Verilog model `model` in Icarus; X sampled at the same
+    times. Returns 0/1 per vector, or 'x' for x/z."""
+    model = Path(model)
+    if not model.is_file():
+        raise BenchError(f"Verilog model {model} does not exist")
+    seq = vector_sequence() if seq is None else seq
+    run_dir = Path(run_dir).resolve() / "verilog"
+    run_dir.mkdir(parents=True, exist_ok=True)
+    period, sample = PERIOD_S * 1e9, (PERIOD_S - SAMPLE_BEFORE_END_S) * 1e9
+    steps = "".join(f"    a = 1'b{v}; #{sample:g} $display(\"X=%b\", x); #{period - sample:g};\n" for v in seq)
+    # tb first so its `timescale also covers a model file that has none
+    (run_dir / "tb.v").write_text(f"""`timescale 1ns/1ps
+module tb;
+  reg a; wire x;
+  {cell} dut (.A(a), .X(x));
+  initial begin
+{steps}    $finish;
+  end
+endmodule
+""")
+    exe = run_dir / "tb.vvp"
+    comp = subprocess.run([kit.tool("iverilog"), "-g2012", "-s", "tb", "-o", str(exe), str(run_dir / "tb.v"),
+                           str(model.resolve())], capture_output=True, text=True)
+    if comp.returncode:
+        raise BenchError(f"iverilog failed on {model}:\n{comp.stderr}")
+    sim = subprocess.run([kit.tool("vvp"), "-n", str(exe)], cwd=run_dir, capture_output=True, text=True)
+    (run_dir / "vvp.log").write_text(sim.stdout + sim.stderr)
+    got = re.findall(r"^X=(\S)", sim.stdout, re.M)
+    if sim.returncode or len(got) != len(seq):
+        raise BenchError(f"vvp gave {len(got)} samples for {len(seq)} vectors (rc {sim.returncode}); see {run_dir}/vvp.log")
+    return [int(b) if b in "01" else "x" for b in got]
+
+
+# --- CLI -------------------------------------------------------------------------------------
+def table(r: dict) -> str:
+    return "\n".join([
+        f"corner {r['corner']}",
+        f"  tpLH / tpHL       {r['tplh'] * 1e12:8.1f} / {r['tphl'] * 1e12:8.1f} ps",
+        f"  trise / tfall     {r['trise'] * 1e12:8.1f} / {r['tfall'] * 1e12:8.1f} ps",
+        f"  I(VDDH) A lo / hi {r['i_vddh_a_low'] * 1e12:8.2f} / {r['i_vddh_a_high'] * 1e12:8.2f} pA",
+        f"  P(VDD) / P(VDDH)  {r['p_vdd'] * 1e6:8.3f} / {r['p_vddh'] * 1e6:8.3f} uW (100 MHz, 5 fF)"])
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("cell")
+    ap.add_argument("netlist", type=Path)
+    ap.add_argument("--corner", choices=sorted(CORNERS), default="typ")
+    ap.add_argument("--run-dir", type=Path, required=True)
+    ap.add_argument("--verilog", type=Path, help="also compare vectors against this Verilog model")
+    a = ap.parse_args()
+    print(f"simulating {a.cell} ({a.netlist}) at {a.corner} in {a.run_dir}", flush=True)
+    print(table(measure(a.cell, a.netlist, a.corner, a.run_dir)))
+    bits = vectors(a.cell, a.netlist, a.corner, a.run_dir)
+    print("  vectors (spice)  ", "".join(map(str, bits)))
+    if a.verilog:
+        ref = verilog_vectors(a.cell, a.verilog, a.run_dir)
+        print("  vectors (verilog)", "".join(map(str, ref)), "match" if ref == bits else "MISMATCH")
+
+
+if __name__ == "__main__":
+    main()

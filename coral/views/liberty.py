@@ -1,0 +1,307 @@
+"""Write the coral Liberty libraries (one per corner) from coral.char results.
+
+Units in the header: ns, pF, V, uA, kohm, pW leakage; internal power tables hold energy per
+transition in pJ (V x pF).  Internal energy excludes the load's C*V^2 on an output rise
+(the tool adds it as switching power) and the static leakage over the window, and is given
+per rail (`related_pg_pin`) because both VDD and VDDH draw current on each arc.
+The written file is re-read with liberty-parser; OpenSTA is checked by coral.signoff.libcheck.
+
+CLI: python -m coral.views.liberty --corner typ --netlist cdl/coral_ls_up_xc_x1.cdl --run-dir D
+     [--char FILE.json] [--width CELL=um ...] [--gds-dir build/gds] [--out FILE]
+"""
+import argparse
+import sys
+from pathlib import Path
+
+from coral import tech
+from coral.char.cells import CELLS, PG_TYPES, PhysicalSpec, ShifterSpec, spec_for
+from coral.char.result import DELAY_PCT, SLEW_HIGH_PCT, SLEW_LOW_PCT, TIMING_TABLES, CellChar
+from coral.sim import ngspice
+
+SHIFTER = "coral_ls_up_xc_x1"
+TAP = "coral_tap_dh"
+PR_BOUNDARY = tech.LAYERS["prBoundary"]
+
+
+class LibertyError(RuntimeError):
+    pass
+
+
+def library_name(corner):
+    return f"{tech.LIB_NAME}_{ngspice.CORNERS[corner].name}"
+
+
+def library_path(corner, views_dir="views"):
+    return Path(views_dir) / f"{library_name(corner)}.lib"
+
+
+def cell_size(cell, gds_dir="build/gds"):
+    """(width, height) in um of the prBoundary (189/4) of build/gds/<cell>.gds, top cell = cell."""
+    import gdstk
+    path = Path(gds_dir) / f"{cell}.gds"
+    if not path.is_file():
+        raise LibertyError(f"no layout {path} for {cell}: run `make cells` or give --width {cell}=UM")
+    lib = gdstk.read_gds(str(path))
+    tops = {c.name: c for c in lib.cells}
+    if cell not in tops:
+        raise LibertyError(f"{path} has no cell {cell} (cells: {', '.join(sorted(tops))})")
+    boxes = [p.bounding_box() for p in tops[cell].get_polygons(layer=PR_BOUNDARY[0], datatype=PR_BOUNDARY[1],
+                                                                  depth=0)]
+    if len(boxes) != 1:
+        raise LibertyError(f"{path}: {cell} has {len(boxes)} prBoundary {PR_BOUNDARY} shapes, need exactly 1")
+    (x0, y0), (x1, y1) = boxes[0]
+    return round(x1 - x0, 4), round(y1 - y0, 4)
+
+
+def cell_area(cell, gds_dir="build/gds", width=None):
+    """Area in um2: from the layout's prBoundary, or width x template height when given."""
+    if width is not None:
+        site = tech.TEMPLATE.site_w
+        if width <= 0 or abs(width / site - round(width / site)) > 1e-6:
+            raise LibertyError(f"width {width} um of {cell} is not a positive multiple of the {site} um site")
+        return round(width * tech.TEMPLATE.height, 4)
+    w, h = cell_size(cell, gds_dir)
+    if abs(h - tech.TEMPLATE.height) > 1e-6:
+        raise LibertyError(f"{cell}: prBoundary height {h} um, template height {tech.TEMPLATE.height} um")
+    return round(w * h, 4)
+
+
+# --- text ------------------------------------------------------------------------------
+
+def _num(x):
+    return f"{x:.6g}"
+
+
+def _index(values):
+    return '"' + ", ".join(_num(v) for v in values) + '"'
+
+
+def _table(lines, ind, group, template, slews, loads, rows):
+    lines.append(f"{ind}{group} ({template}) {{")
+    lines.append(f"{ind}  index_1 ({_index(slews)});")
+    lines.append(f"{ind}  index_2 ({_index(loads)});")
+    lines.append(f"{ind}  values ( \\")
+    for k, row in enumerate(rows):
+        tail = ", \\" if k < len(rows) - 1 else " \\"
+        lines.append(f"{ind}    {_index(row)}{tail}")
+    lines.append(f"{ind}  );")
+    lines.append(f"{ind}}}")
+
+
+def _templates(chars):
+    """One delay and one power template per distinct index size."""
+    sizes = sorted({(len(c.slews), len(c.loads)) for c in chars})
+    lines = []
+    for n1, n2 in sizes:
+        for kind in ("lu_table_template", "power_lut_template"):
+            name = f"{'delay' if kind == 'lu_table_template' else 'energy'}_{n1}x{n2}"
+            # power tables want input_transition_time (OpenSTA: "unsupported table axes")
+            var1 = "input_net_transition" if kind == "lu_table_template" else "input_transition_time"
+            lines += [f"  {kind} ({name}) {{",
+                      f"    variable_1 : {var1};",
+                      "    variable_2 : total_output_net_capacitance;",
+                      f"    index_1 ({_index(range(1, n1 + 1))});",
+                      f"    index_2 ({_index(range(1, n2 + 1))});",
+                      "  }"]
+    return lines
+
+
+def _pg_pins(lines, pins):
+    for pin in pins:
+        lines += [f"    pg_pin ({pin}) {{",
+                  f"      voltage_name : {pin};",
+                  f"      pg_type : {PG_TYPES[pin]};",
+                  "    }"]
+
+
+def _shifter_cell(spec: ShifterSpec, char: CellChar, area):
+    size = f"{len(char.slews)}x{len(char.loads)}"
+    lines = [f"  cell ({spec.name}) {{",
+             f"    area : {_num(area)};",
+             "    is_level_shifter : true;",
+             f"    level_shifter_type : {spec.kind};",
+             f"    input_voltage_range ({_num(spec.in_range[0])}, {_num(spec.in_range[1])});",
+             f"    output_voltage_range ({_num(spec.out_range[0])}, {_num(spec.out_range[1])});",
+             f"    cell_leakage_power : {_num(char.cell_leakage())};"]
+    _pg_pins(lines, spec.pg_pins)
+    for when, per_rail in char.leakage.items():
+        for rail, value in per_rail.items():
+            lines += ["    leakage_power () {",
+                      f"      when : \"{when}\";",
+                      f"      related_pg_pin : {rail};",
+                      f"      value : {_num(value)};",
+                      "    }"]
+    lines += [f"    pin ({spec.inp}) {{",
+              "      direction : input;",
+              f"      related_power_pin : {spec.in_rail};",
+              f"      related_ground_pin : {spec.ground};",
+              "      level_shifter_data_pin : true;",
+              f"      input_signal_level : {spec.in_rail};",
+              f"      capacitance : {_num(char.capacitance)};",
+              f"      rise_capacitance : {_num(char.rise_capacitance)};",
+              f"      fall_capacitance : {_num(char.fall_capacitance)};",
+              f"      max_transition : {_num(max(char.slews))};",
+              "    }",
+              f"    pin ({spec.out}) {{",
+              "      direction : output;",
+              f"      function : \"{'!' if spec.inverting else ''}{spec.inp}\";",
+              f"      related_power_pin : {spec.out_rail};",
+              f"      related_ground_pin : {spec.ground};",
+              f"      power_down_function : \"!{spec.in_rail} + !{spec.out_rail} + {spec.ground}\";",
+              f"      max_capacitance : {_num(max(char.loads))};",
+              "      timing () {",
+              f"        related_pin : \"{spec.inp}\";",
+              f"        timing_sense : {'negative_unate' if spec.inverting else 'positive_unate'};",
+              "        timing_type : combinational;"]
+    for name in TIMING_TABLES:
+        _table(lines, "        ", name, f"delay_{size}", char.slews, char.loads, char.tables[name])
+    lines.append("      }")
+    for rail in spec.power_pins:
+        lines += ["      internal_power () {",
+                  f"        related_pin : \"{spec.inp}\";",
+                  f"        related_pg_pin : {rail};"]
+        for group in ("rise_power", "fall_power"):
+            _table(lines, "        ", group, f"energy_{size}", char.slews, char.loads, char.power[group][rail])
+        lines.append("      }")
+    lines += ["    }", "  }"]
+    return lines
+
+
+def _physical_cell(spec: PhysicalSpec, area):
+    lines = [f"  cell ({spec.name}) {{",
+             f"    area : {_num(area)};",
+             "    dont_touch : true;",
+             "    dont_use : true;",
+             "    cell_leakage_power : 0;"]
+    _pg_pins(lines, spec.pg_pins)
+    lines.append("  }")
+    return lines
+
+
+def liberty_text(corner, chars, areas):
+    """The whole library: `chars` holds a CellChar per characterised cell (at `corner`),
+    `areas` maps every cell to write (characterised or physical-only) to um2."""
+    crn = ngspice.CORNERS[corner]
+    for c in chars:
+        if c.corner != corner:
+            raise LibertyError(f"{c.cell} was characterised at {c.corner}, library corner is {corner}")
+    by_cell = {c.cell: c for c in chars}
+    name = library_name(corner)
+    process = crn.mos.replace("mos_", "")
+    netlists = ", ".join(sorted({c.netlist for c in chars}))
+    lines = [f"/* {name}: coral level shifters for IHP SG13G2, {process} {crn.temp:g} C, "
+             f"VDD {crn.vdd:g} V, VDDH {crn.vddh:g} V.",
+             f"   Generated by coral.views.liberty from ngspice characterisation of {netlists}; do not edit.",
+             "   Internal power tables: energy per transition in pJ, per rail (related_pg_pin). */",
+             f"library ({name}) {{",
+             "  delay_model : table_lookup;",
+             "  time_unit : \"1ns\";",
+             "  voltage_unit : \"1V\";",
+             "  current_unit : \"1uA\";",
+             "  pulling_resistance_unit : \"1kohm\";",
+             "  leakage_power_unit : \"1pW\";",
+             "  capacitive_load_unit (1, pf);",
+             f"  input_threshold_pct_rise : {_num(DELAY_PCT)};",
+             f"  input_threshold_pct_fall : {_num(DELAY_PCT)};",
+             f"  output_threshold_pct_rise : {_num(DELAY_PCT)};",
+             f"  output_threshold_pct_fall : {_num(DELAY_PCT)};",
+             f"  slew_lower_threshold_pct_rise : {_num(SLEW_LOW_PCT)};",
+             f"  slew_lower_threshold_pct_fall : {_num(SLEW_LOW_PCT)};",
+             f"  slew_upper_threshold_pct_rise : {_num(SLEW_HIGH_PCT)};",
+             f"  slew_upper_threshold_pct_fall : {_num(SLEW_HIGH_PCT)};",
+             "  slew_derate_from_library : 1;",
+             "  nom_process : 1;",
+             f"  nom_temperature : {_num(crn.temp)};",
+             f"  nom_voltage : {_num(crn.vdd)};",
+             f"  voltage_map (VDD, {_num(crn.vdd)});",
+             f"  voltage_map (VDDH, {_num(crn.vddh)});",
+             "  voltage_map (VSS, 0);",
+             f"  operating_conditions ({crn.name}) {{",
+             "    process : 1;",
+             f"    process_label : \"{process}\";",
+             f"    temperature : {_num(crn.temp)};",
+             f"    voltage : {_num(crn.vdd)};",
+             "  }",
+             f"  default_operating_conditions : {crn.name};"]
+    lines += _templates(chars)
+    for cell, area in areas.items():
+        spec = spec_for(cell)
+        if isinstance(spec, ShifterSpec):
+            if cell not in by_cell:
+                raise LibertyError(f"no characterisation for {cell}")
+            lines += _shifter_cell(spec, by_cell[cell], area)
+        else:
+            lines += _physical_cell(spec, area)
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def reread(path):
+    """Parse with liberty-parser; a clear error naming the file when it does not parse."""
+    from liberty.parser import parse_liberty
+    try:
+        return parse_liberty(Path(path).read_text())
+    except Exception as exc:   # the parser raises several types
+        raise LibertyError(f"{path} does not re-read with liberty-parser: {exc}") from exc
+
+
+def write_liberty(path, corner, chars, areas):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(liberty_text(corner, chars, areas))
+    lib = reread(path)
+    written = {g.args[0] for g in lib.get_groups("cell")}
+    if written != set(areas):
+        raise LibertyError(f"{path}: re-read cells {sorted(written)}, wrote {sorted(areas)}")
+    return path
+
+
+def build(corner, netlist, run_dir, out=None, char_json=None, widths=None, gds_dir="build/gds",
+          workers=None):
+    """Characterise the shifter (or load `char_json`) and write the corner's library with
+    the shifter and the tap.  Returns the written path."""
+    from coral.char.run import characterise
+    widths = widths or {}
+    if char_json:
+        char = CellChar.load(char_json)
+    else:
+        char = characterise(SHIFTER, netlist, corner, run_dir, workers=workers)
+        char.save(Path(run_dir) / f"{SHIFTER}_{corner}.json")
+    areas = {cell: cell_area(cell, gds_dir, widths.get(cell)) for cell in CELLS}
+    return write_liberty(out or library_path(corner), corner, [char], areas)
+
+
+def _width_arg(text):
+    cell, _, um = text.partition("=")
+    if cell not in CELLS or not um:
+        raise argparse.ArgumentTypeError(f"--width wants CELL=UM with CELL in {list(CELLS)}, got {text!r}")
+    return cell, float(um)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python -m coral.views.liberty", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--corner", required=True, choices=sorted(ngspice.CORNERS))
+    ap.add_argument("--netlist", help="CDL/SPICE of the shifter (not needed with --char)")
+    ap.add_argument("--char", help="reuse a coral.char JSON instead of simulating")
+    ap.add_argument("--run-dir", default="run/char")
+    ap.add_argument("--out", help="default views/<library>.lib")
+    ap.add_argument("--width", action="append", type=_width_arg, default=[],
+                    help="CELL=UM: cell width when build/gds/CELL.gds is not there yet")
+    ap.add_argument("--gds-dir", default="build/gds")
+    ap.add_argument("--workers", type=int)
+    args = ap.parse_args(argv)
+    if not args.char and not args.netlist:
+        ap.error("give --netlist (to characterise) or --char (results of python -m coral.char)")
+    path = build(args.corner, args.netlist, args.run_dir, args.out, args.char, dict(args.width),
+                 args.gds_dir, args.workers)
+    print(f"[liberty] wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ValueError, RuntimeError, KeyError) as exc:   # bad input or a failed run: say what, no traceback
+        print(f"error: {exc}", file=sys.stderr)
+        sys.exit(2)
