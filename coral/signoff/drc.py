@@ -1,7 +1,7 @@
 """Kit DRC (run_drc.py --no_density, extra rules on) on one GDS; the verdict comes from the
 result databases (*.lyrdb), never from the exit code alone.
 
-    python -m coral.signoff.drc CELL_OR_GDS [--topcell T] --run-dir D
+    python -m coral.signoff.drc CELL_OR_GDS [--topcell T] [--context] --run-dir D
 """
 import argparse
 import subprocess
@@ -101,8 +101,14 @@ def main(argv=None) -> int:
     ap.add_argument("--topcell")
     ap.add_argument("--run-dir", required=True)
     ap.add_argument("--table", action="append", help="one kit rule table only (iteration aid)")
+    ap.add_argument("--context", action="store_true",
+                    help="check the cell as placed: tap | cell | tap (a tapless cell alone fails LU.a/b)")
     args = ap.parse_args(argv)
-    result = run_drc(args.cell_or_gds, args.run_dir, args.topcell, args.table)
+    target = args.cell_or_gds
+    if args.context:
+        from coral.signoff.arrays import in_context
+        target = in_context(args.cell_or_gds, Path(args.run_dir))
+    result = run_drc(target, args.run_dir, args.topcell, args.table)
     print(result.summary())
     return 0 if result.clean else 1
 

@@ -1,0 +1,57 @@
+"""Views: the committed LEF equals one generated from the layout and its pins lie on the pin
+shapes; Liberty reads in OpenSTA without a warning, matches a fresh characterisation of the
+extracted cell (1 % or 0.5 ps) and one re-simulated arc (5 % or 2 ps); Verilog delays come
+from the Liberty file."""
+import os
+
+import pytest
+
+from coral.signoff import extract, libcheck
+from coral.views import lef, liberty, verilog
+
+from conftest import ROOT
+
+CELL = "coral_ls_up_xc_x1"
+VIEWS = ROOT / "views"
+CORNERS = ["typ", "slow"]
+
+
+def _workers():
+    # share the cores with the other xdist workers
+    return max(1, (os.cpu_count() or 2) // 4)
+
+
+@pytest.fixture
+def extracted(gds_dir, run_dir):
+    return extract.extract(gds_dir / f"{CELL}.gds", CELL, run_dir / "ext", ROOT / "cdl" / f"{CELL}.cdl")
+
+
+def test_lef_equals_generated(gds_dir):
+    committed = (VIEWS / "coral_sg13g2.lef").read_text()
+    assert committed == lef.generate(gds_dir), "views/coral_sg13g2.lef is stale: run `make lef`"
+
+
+def test_lef_pins_on_pin_shapes(gds_dir):
+    assert lef.check_pins(VIEWS / "coral_sg13g2.lef", gds_dir) == []
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_liberty_reads_in_opensta_without_warning(corner, run_dir):
+    assert libcheck.sta_problems(liberty.library_path(corner, VIEWS), run_dir) == []
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_liberty_matches_fresh_characterisation(corner, gds_dir, run_dir, extracted):
+    problems = libcheck.fresh_compare(liberty.library_path(corner, VIEWS), extracted, corner,
+                                      run_dir / "char", gds_dir=gds_dir, workers=_workers())
+    assert problems == [], "\n".join(problems[:20])
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_liberty_arc_resimulated_on_extracted(corner, run_dir, extracted):
+    check = libcheck.resim_arc(liberty.library_path(corner, VIEWS), extracted, corner, run_dir)
+    assert check.ok, check.mismatches
+
+
+def test_verilog_delays_come_from_liberty():
+    assert verilog.stale(VIEWS / "coral_sg13g2.v", liberty.library_path("typ", VIEWS)) == []
