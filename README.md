@@ -1,0 +1,105 @@
+# coral-lift
+
+Double-height level shifters for IHP SG13G2 (130 nm, the open kit under `$PDK_ROOT/ihp-sg13g2`):
+a 1.2 V core drives 3.3 V pad-side logic.  The kit has no standard-cell level shifter; these
+cells sit in OpenROAD blocks beside the kit's own cells.
+
+## Two commands
+
+```
+make          # the library: venv, cells (build/gds), views (LEF, Liberty, Verilog), pictures
+make test     # every sign-off step as tests, then the figures and UNMET.md  (= .ci/run)
+```
+
+`make` needs the machine's tools on PATH (KLayout 0.30, Magic 8.3, ngspice 45, OpenROAD,
+OpenSTA, Yosys, Icarus), the kit in `$PDK_ROOT/ihp-sg13g2` and `$PYTHON_EXE` (a Python with
+klayout for the kit's `run_drc.py` / `run_lvs.py`).  Without the kit, set-up and tests stop
+with `nokit` and fail.
+
+One step on one cell: `make drc CELL=coral_ls_up_xc_x1` (also `lvs`, `nwb1`, `qa`,
+`originality`, `extract`, `sim CORNER=slow`), `make lib`, `make lef`, `make verilog`,
+`make block`.
+
+## Cells
+
+| cell | what | size | views |
+|---|---|---|---|
+| `coral_ls_up_xc_x1` | cross-coupled up-shifter A (1.2 V) -> X (3.3 V), tapless | 20 sites, 9.60 x 7.56 um = 72.6 um2 | GDS, LEF, Liberty typ/slow, Verilog, CDL |
+| `coral_tap_dh` | double-height tap: ptap under both VSS rails, ntap under VDD, 3.3 V NWell tie to VDDH | 10 sites, 4.80 x 7.56 um | GDS, LEF, Liberty (physical), Verilog, CDL |
+
+![coral_ls_up_xc_x1](docs/coral_ls_up_xc_x1.png)
+
+Circuit (`cdl/coral_ls_up_xc_x1.cdl`, the LVS reference, hand-written): an lv inverter
+(A -> AN) on VDD; hv nmos MN1/MN2 (2.0/0.45) pull NB/N low; cross-coupled hv pmos MP1
+(0.49/0.80) and MP2 (0.49/1.00) on VDDH, long so that the pull-downs win at 1.08 V; an hv
+output inverter MN3/MP3 (0.80/0.45, 2 x 0.49/0.40) drives X.  It starts from the cross-coupled
+converter of the reference report (`../shared/reference/`), re-sized for SG13G2 at the slow
+corner.
+
+Figures after Magic extraction, 5 fF load, 100 MHz (CI prints them at every run):
+
+| corner | tpLH / tpHL | I(VDDH) static A=0 / A=1 | P(VDD) / P(VDDH) |
+|---|---|---|---|
+| typ (tt, 27 C, 1.20 / 3.30 V) | 440 / 663 ps | 0.76 / 0.49 pA | 1.24 / 50.3 uW |
+| slow (ss, 125 C, 1.08 / 3.00 V) | 1282 / 1296 ps | 49 / 31 pA | 0.99 / 50.3 uW |
+| kit `sg13g2_LevelUp`, typ | 636 / 758 ps | ~1 pA | 95 um2 |
+
+## The double-height template (`coral/tech.py`)
+
+Height 2 x 3.78 um, our SITE `coral_dh_site` (0.48 x 7.56), macros `SYMMETRY Y` so they land
+with VSS at 0 and 7.56.  Metal1 rails 0.44 wide: VSS, VDD (1.2 V, middle), VSS.  The lower half
+is a kit row (1.2 V NWell y 1.75..4.17, lv devices).  The upper half holds `sg13_hv_*`
+devices under ThickGateOx (y 4.20..7.14): an nmos band (y 4.58..5.51) and a pmos band
+(y 6.31..6.80) in a 3.3 V NWell island (y 6.00..7.17) kept 2.03 um inside the cell edges, so
+that a kit cell may abut on either side (NW.b1 1.80 um from its NWell corner).  VDDH arrives on
+its own Metal3 track (y 6.72, 0.40 wide) across the cell, never on a rail.  Signal pins sit on
+Metal1/Metal2 over tracks of the OpenROAD tech LEF.  DigiBnd covers every cell (relaxed
+thick-oxide NWell rules inside it).  Every number carries its kit rule name in `tech.py`.
+
+## Flow (one folder per step)
+
+```
+coral/primitives  KLayout PCells, library "coral": DoubleHeightFrame, MosStack, TieRow, GateContact
+coral/cells       one module per cell, drawn from the PCells and flattened
+coral/build.py    make cells -> build/gds/<cell>.gds
+coral/views       LEF (from the layout), Liberty (coral/char: our two-rail ngspice characterisation), Verilog, pictures
+coral/signoff     kit DRC, kit LVS, NW.b1, template QA, Magic extraction, Liberty checks, originality, faults
+coral/sim         ngspice runner (kit .spiceinit, one thread) and the cell bench
+block/            the OpenROAD block: counter + four shifters, DRC / NW.b1 / LVS on the merged GDS
+tests/            pytest, nproc workers, one run folder per worker (build/run/<worker>)
+```
+
+How the sign-off is done, and why:
+- **DRC**: the kit's `run_drc.py --no_density` (extra rules on), verdict from the result
+  databases.  A tapless cell alone breaks the latch-up rules by design, so the shifter is
+  checked as placed: tap | cell | tap, and in an abutment array (tap, three shifters R0/MY/R0,
+  tap) with kit rows above and below.
+- **NW.b1**: our own check (`coral/signoff/nwb1.py`): NWells are given their supply by tracing
+  ties up through the metals to the labels; two supplies closer than 1.80 um, or a floating
+  NWell, fail.
+- **LVS**: the kit's `run_lvs.py --run_mode=deep` against `cdl/`; it exits 0 on a mismatch,
+  so a pass needs "Netlists match" in the log and the right pins.  The shifter is tapless, so
+  its substrate and 1.2 V NWell only get their ties from the taps beside it: LVS runs on the
+  flattened tap | cell | tap with the cell's pins, and every device is compared with
+  `cdl/coral_ls_up_xc_x1.cdl`.
+- **Extraction + simulation**: Magic C extraction (the tapless bodies tied as the tap ties
+  them), ngspice 45 at typ and slow; a fixed 32-vector sequence gives the same samples as the
+  Verilog model in Icarus.
+- **Liberty**: characterised on the extracted netlist (5 slews x 5 loads, two-rail internal
+  power, leakage per state, level-shifter attributes); OpenSTA reads it without a warning;
+  the committed file must match a fresh characterisation within 1 % or 0.5 ps.
+- **Faults**: CI plants each fault of `coral/signoff/faults.py` on a copy and checks that the
+  named step catches it.
+
+## Packages
+
+All Python packages named in the stack were served by PyPI and are installed into `.venv`
+by `make setup` (`requirements.txt`); `pytest-xdist` is added to run the tests on `nproc`
+workers.  Replacements: **klayout-pex** installs only on Python 3.12, so parasitic
+extraction uses **Magic 8.3** (C only); **lctime** is not served and **charlib** takes one
+supply, so Liberty comes from our own ngspice characterisation (`coral/char`).
+
+## Unmet
+
+`UNMET.md` holds every figure not met yet, one row each; CI prints it.  No release while it
+holds a row.
