@@ -58,6 +58,12 @@ def test_tap_hv_tie_removed_caught_by_nwb1(gds_dir, run_dir):
     assert result.violations, "floating 3.3 V NWell of the tap not reported"
 
 
+def test_nwell_gap_caught_by_nwb1(gds_dir, run_dir):
+    damaged = faults.nwell_gap(gds_dir, run_dir / "gds").parent
+    result = nwb1.check_gds(arrays.in_context(CELL, run_dir, gds_dir=damaged))
+    assert any(v.rule == "NW.b1" for v in result.violations), result.summary()
+
+
 def test_vddh_on_rail_caught_by_template_qa(gds_dir, run_dir):
     result = template_qa.check_gds(faults.vddh_on_rail(gds_dir, run_dir / "gds"))
     assert not result.passed

@@ -9,6 +9,7 @@ returns the damaged file; the source files are never touched.
     inner_node_cut        LVS and simulation (NB cut between the pmos stack and MN1)
     hv_tie_removed        LVS (the shifter's only 3.3 V NWell tie contact)
     tap_hv_tie_removed    NW.b1 (the tap's 3.3 V NWell is left floating)
+    nwell_gap             NW.b1 (3.3 V NWell 0.33 um above the 1.2 V NWell, which the kit deck may miss)
     vddh_on_rail          template QA (the VDDH Metal3 strap moved onto the middle rail)
     lef_pin_moved         LEF check (pin A moved 1 um off its shape)
     liberty_delay_halved  Liberty check (one cell_rise entry halved)
@@ -136,6 +137,16 @@ def hv_tie_removed(gds_dir, out_dir):
 def tap_hv_tie_removed(gds_dir, out_dir):
     ly, c = _load(gds_dir, TAP)
     _remove_hv_tie_contacts(ly, c)
+    return _save(ly, c, gds_dir, out_dir)
+
+
+def nwell_gap(gds_dir, out_dir, gap=0.33):
+    ly, c = _load(gds_dir, SHIFTER)
+    nw = db.Region(c.shapes(_layer(ly, "NWell"))) & db.Region(_box(-1, T.nw_hv_y0, 100, T.nw_hv_y1))
+    if nw.is_empty():
+        raise FaultError("no 3.3 V NWell island")
+    b = nw.bbox()
+    c.shapes(_layer(ly, "NWell")).insert(db.Box(b.left, to_dbu(T.nw_lv_y1 + gap), b.right, b.bottom))
     return _save(ly, c, gds_dir, out_dir)
 
 
