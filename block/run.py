@@ -50,7 +50,7 @@ def threads() -> int:
         if not env.isdigit() or int(env) < 1:
             raise BlockError(f"CORAL_THREADS={env!r} must be a whole number >= 1")
         return int(env)
-    return len(os.sched_getaffinity(0))
+    return kit.cores()
 
 
 def flow_home() -> Path:

@@ -53,3 +53,9 @@ def kit_env() -> dict:
     env["PDK_ROOT"] = str(pdk_root().parent)
     env.setdefault("KLAYOUT_PATH", str(tech_dir("klayout")))
     return env
+
+
+def cores() -> int:
+    """Cores this process may run on (nproc): a 2-core CI machine or a taskset gives fewer
+    than os.cpu_count()."""
+    return len(os.sched_getaffinity(0))

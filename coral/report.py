@@ -10,8 +10,9 @@ REPO = Path(__file__).resolve().parents[1]
 REPORT_DIR = REPO / "build" / "report"
 UNMET = REPO / "UNMET.md"
 
-# kit sg13g2_LevelUp (KIT-NOTES): footprint, and tt 27 C delays after Magic C extraction, 5 fF
-KIT_LEVELUP = {"area_um2": 95.0, "tplh_ps": 636.0, "tphl_ps": 758.0}
+# kit sg13g2_LevelUp (KIT-NOTES): footprint (NWell box 4.75 x 20.04 um); its delays and power
+# are measured on our bench (coral.sim.kitref) at every run
+KIT_LEVELUP = {"area_um2": 95.0}
 
 
 def save(cell: str, corner: str, figures: dict) -> Path:
@@ -33,14 +34,15 @@ def listed_unmet(key: str) -> bool:
     return any(key in row for row in unmet_rows())
 
 
-def goal_misses(cell: str, figures: dict) -> list:
-    """Figures worse than the kit's LevelUp (typ corner), each a short key for UNMET.md."""
+def goal_misses(cell: str, figures: dict, kit: dict) -> list:
+    """Figures worse than the kit's LevelUp measured on the same bench at the same corner
+    (delays, VDDH power) and than its footprint, each a short key for UNMET.md."""
     misses = []
     if figures["area_um2"] > KIT_LEVELUP["area_um2"]:
         misses.append(f"{cell} area")
-    for k in ("tplh_ps", "tphl_ps"):
-        if figures[k] > KIT_LEVELUP[k]:
-            misses.append(f"{cell} typ {k[:4]}")
+    for k in ("tplh_ps", "tphl_ps", "p_vddh_uw"):
+        if figures[k] > kit[k]:
+            misses.append(f"{cell} {figures['corner']} {k.rsplit('_', 1)[0]}")
     return misses
 
 
@@ -53,9 +55,13 @@ def table() -> str:
                     f"| {f['p_vdd_uw']:.2f} / {f['p_vddh_uw']:.1f} |")
     head = ("| cell | corner | area um2 | tpLH ps | tpHL ps | I(VDDH) static A=0 / A=1 pA "
             "| P(VDD) / P(VDDH) uW, 100 MHz 5 fF |\n|---|---|---|---|---|---|---|")
-    kit = (f"| sg13g2_LevelUp (kit) | typ | {KIT_LEVELUP['area_um2']:.0f} | {KIT_LEVELUP['tplh_ps']:.0f} "
-           f"| {KIT_LEVELUP['tphl_ps']:.0f} | ~1 | - |")
-    return "\n".join([head] + rows + [kit]) if rows else "(no figures: run the tests first)"
+    from coral import cells
+    from coral.views.liberty import cell_area
+    measured = {json.loads(p.read_text())["cell"] for p in REPORT_DIR.glob("*.json")}
+    for cell in cells.names():
+        if cell not in measured and (REPO / "build" / "gds" / f"{cell}.gds").exists():
+            rows.append(f"| {cell} | - | {cell_area(cell, REPO / 'build' / 'gds'):.1f} | - | - | - | - |")
+    return "\n".join([head] + rows) if rows else "(no figures: run the tests first)"
 
 
 if __name__ == "__main__":

@@ -6,13 +6,14 @@ import os
 import subprocess
 import sys
 
+from coral import kit
 from conftest import ROOT
 
 
 def test_block_routes_and_signs_off(gds_dir, run_dir):
     out = run_dir / "block"
     # share the cores with the other test workers
-    env = dict(os.environ, CORAL_THREADS=str(max(1, (os.cpu_count() or 2) // 2)))
+    env = dict(os.environ, CORAL_THREADS=str(max(1, kit.cores() // 2)))
     proc = subprocess.run([sys.executable, "-m", "block.run", "--out", str(out), "--gds-dir", str(gds_dir)],
                           cwd=ROOT, env=env, capture_output=True, text=True)
     report_path = out / "block_report.json"

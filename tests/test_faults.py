@@ -38,8 +38,10 @@ def test_only_contact_removed_caught_by_lvs(gds_dir, run_dir):
     _lvs_fails(faults.contact_removed(gds_dir, run_dir / "gds").parent, run_dir)
 
 
-def test_input_swapped_with_inner_node_caught_by_lvs(gds_dir, run_dir):
-    _lvs_fails(faults.input_swapped(gds_dir, run_dir / "gds").parent, run_dir)
+def test_input_swapped_with_inner_node_caught_by_lvs_and_simulation(gds_dir, run_dir):
+    damaged = faults.input_swapped(gds_dir, run_dir / "gds").parent
+    _lvs_fails(damaged, run_dir)
+    _sim_fails(damaged, run_dir)
 
 
 def test_inner_node_cut_caught_by_lvs_and_simulation(gds_dir, run_dir):

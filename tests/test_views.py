@@ -9,6 +9,7 @@ import pytest
 from coral.signoff import extract, libcheck
 from coral.views import lef, liberty, verilog
 
+from coral import kit
 from conftest import ROOT
 
 CELL = "coral_ls_up_xc_x1"
@@ -18,7 +19,7 @@ CORNERS = ["typ", "slow"]
 
 def _workers():
     # share the cores with the other xdist workers
-    return max(1, (os.cpu_count() or 2) // 4)
+    return max(1, kit.cores() // 4)
 
 
 @pytest.fixture

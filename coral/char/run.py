@@ -1,15 +1,15 @@
 """Run the characterisation sweeps: one transient deck per (slew, load) point, one
 operating-point deck per input state; parallel over a pool of workers, each in its own
 run folder (ngspice with one thread, kit .spiceinit beside the deck: coral.sim.ngspice)."""
-import os
 import queue
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from coral.char.cells import ShifterSpec, spec_for
-from coral.char.netlist import load_subckt
+from coral.sim.netlist import load_subckt
 from coral.char.result import DELAY_PCT, SLEW_HIGH_PCT, SLEW_LOW_PCT, CellChar
+from coral import kit
 from coral.sim import ngspice
 
 # Table indices: input slews (20-80 %, ns) from a fast kit driver to a weak, long-wired one;
@@ -173,7 +173,7 @@ def _pool_map(jobs, run_dir, workers, label):
 def characterise(cell, netlist, corner="typ", run_dir="run/char", slews=SLEWS_NS, loads=LOADS_PF,
                  workers=None) -> CellChar:
     """Characterise `cell` from `netlist` (CDL or SPICE, connected by pin name) at `corner`
-    ("typ"/"slow").  workers defaults to os.cpu_count()."""
+    ("typ"/"slow").  workers defaults to the cores we may use."""
     spec = spec_for(cell)
     if not isinstance(spec, ShifterSpec):
         raise CharError(f"{cell} is a physical-only cell: nothing to simulate")
@@ -185,7 +185,7 @@ def characterise(cell, netlist, corner="typ", run_dir="run/char", slews=SLEWS_NS
         raise CharError(f"slews {slews} and loads {loads} must be positive and increasing")
     crn = ngspice.CORNERS[corner]
     subckt = load_subckt(netlist, cell)
-    workers = max(1, workers or os.cpu_count() or 1)
+    workers = max(1, workers or kit.cores())
     label = f"{cell} {crn.name}"
     print(f"[char] {label}: {len(slews)}x{len(loads)} points + 2 leakage runs on {workers} workers, "
           f"netlist {netlist}", flush=True)

@@ -60,16 +60,6 @@ def cont_column(cell, x_center, lo, hi, enclosure):
     return ys[0], ys[-1] + a
 
 
-def cont_row(cell, y_center, lo, hi, enclosure):
-    """A horizontal row of Cont centred on y, within [lo, hi] (rail taps use a fixed pitch instead)."""
-    a = rule("Cnt.a")
-    xs = cont_positions(lo, hi, enclosure)
-    y0 = snap(y_center - a / 2)
-    for x in xs:
-        rect(cell, "Cont", x, y0, x + a, y0 + a)
-    return xs[0], xs[-1] + a
-
-
 def via_stack(cell, x, y, top: str):
     """Via1 (and Via2 when top == 'Metal3') centred on (x, y) with Metal2 landing pad of the
     minimum area (Mn.d); the caller provides Metal1 and Metal3 around it."""

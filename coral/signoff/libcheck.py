@@ -226,7 +226,7 @@ def resim_arc(lib_path, netlist, corner, run_dir, cell="coral_ls_up_xc_x1", slew
               load_index=None, rel=RESIM_REL, abs_ns=RESIM_ABS_NS) -> ArcCheck:
     """Re-simulate one table point (default: the middle slew and load) on `netlist`."""
     from coral.char.cells import ShifterSpec, spec_for
-    from coral.char.netlist import load_subckt
+    from coral.sim.netlist import load_subckt
     from coral.char.run import simulate_point
     from coral.sim import ngspice
     spec = spec_for(cell)
@@ -345,8 +345,5 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (ValueError, RuntimeError, KeyError) as exc:   # bad input or a failed run: say what, no traceback
-        print(f"error: {exc}", file=sys.stderr)
-        sys.exit(2)
+    from coral.cli import run
+    run(main)

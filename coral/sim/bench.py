@@ -18,6 +18,7 @@ from pathlib import Path
 from coral import kit
 from coral.sim import ngspice
 from coral.sim.ngspice import CORNERS, Corner
+from coral.sim.netlist import NetlistError, load_subckt
 
 PINS = ("A", "X", "VDD", "VDDH", "VSS")
 SUBSTRATE_PORTS = ("VSUBS", "SUB", "SUB!")   # Magic may bring the substrate out: it is VSS
@@ -34,26 +35,14 @@ class BenchError(RuntimeError):
 
 
 # --- netlist handling -----------------------------------------------------------------------
-def _cdl_to_spice(text: str) -> str:
-    """CDL `MN0 d g s b sg13_lv_nmos ...` -> spice `XMN0 d g s b sg13_lv_nmos ...`
-    (kit devices are subcircuits); `*.PININFO` stays a comment."""
-    return re.sub(r"^(M\S+)", r"X\1", text, flags=re.M | re.I)
-
-
 def cell_subckt(cell: str, netlist: Path) -> tuple[str, list[str]]:
-    """The spice text of `netlist` (CDL converted) and the port names of subckt `cell`."""
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise BenchError(f"netlist {netlist} does not exist")
-    text = netlist.read_text()
-    if netlist.suffix.lower() == ".cdl":
-        text = _cdl_to_spice(text)
-    text = re.sub(r"\n\+", " ", text)   # join continuation lines before reading the header
-    m = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, re.I | re.M)
-    if not m:
-        raise BenchError(f"no .subckt {cell} in {netlist}")
-    ports = [p for p in m.group(1).split() if "=" not in p]
-    return text, ports
+    """The ngspice text of subckt `cell` in `netlist` (CDL M-lines become kit subckt calls)
+    and its port names."""
+    try:
+        sub = load_subckt(netlist, cell)
+    except NetlistError as err:
+        raise BenchError(str(err)) from None
+    return sub.text, list(sub.ports)
 
 
 def instance_line(cell: str, ports: list[str]) -> str:

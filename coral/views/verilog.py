@@ -143,8 +143,5 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (ValueError, RuntimeError, KeyError) as exc:   # bad input or a failed run: say what, no traceback
-        print(f"error: {exc}", file=sys.stderr)
-        sys.exit(2)
+    from coral.cli import run
+    run(main)

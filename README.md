@@ -36,13 +36,15 @@ output inverter MN3/MP3 (0.80/0.45, 2 x 0.49/0.40) drives X.  It starts from the
 converter of the reference report (`../shared/reference/`), re-sized for SG13G2 at the slow
 corner.
 
-Figures after Magic extraction, 5 fF load, 100 MHz (CI prints them at every run):
+Figures after Magic extraction, 5 fF load, 100 MHz pulse train; the kit's own
+`sg13g2_LevelUp` is extracted and measured on the same bench at every run (CI prints both):
 
-| corner | tpLH / tpHL | I(VDDH) static A=0 / A=1 | P(VDD) / P(VDDH) |
-|---|---|---|---|
-| typ (tt, 27 C, 1.20 / 3.30 V) | 440 / 663 ps | 0.76 / 0.49 pA | 1.24 / 50.3 uW |
-| slow (ss, 125 C, 1.08 / 3.00 V) | 1282 / 1296 ps | 49 / 31 pA | 0.99 / 50.3 uW |
-| kit `sg13g2_LevelUp`, typ | 636 / 758 ps | ~1 pA | 95 um2 |
+| cell | corner | area | tpLH / tpHL | I(VDDH) static A=0 / A=1 | P(VDD) / P(VDDH) |
+|---|---|---|---|---|---|
+| coral_ls_up_xc_x1 | typ (tt, 27 C, 1.20 / 3.30 V) | 72.6 um2 | 440 / 663 ps | 0.76 / 0.49 pA | 1.24 / 50.3 uW |
+| coral_ls_up_xc_x1 | slow (ss, 125 C, 1.08 / 3.00 V) | | 1282 / 1296 ps | 49 / 31 pA | 0.99 / 50.3 uW |
+| kit sg13g2_LevelUp | typ | 95 um2 | 636 / 758 ps | 1.3 / 0.7 pA | 2.48 / 94.3 uW |
+| kit sg13g2_LevelUp | slow | | 1643 / 1575 ps | 92 / 41 pA | 2.06 / 89.9 uW |
 
 ## The double-height template (`coral/tech.py`)
 
