@@ -67,21 +67,33 @@ def parse_lyrdb(path: Path, per_rule: Counter, first_at: dict) -> None:
             first_at[name] = values[0].to_s() if values else "?"
 
 
-def run_drc(gds, run_dir, topcell: str | None = None, table: list | None = None) -> DrcResult:
+HANG_GUARD_S = 1800   # a run that never ends is a tool fault, reported as such (not a time limit)
+
+
+def run_drc(gds, run_dir, topcell: str | None = None, table: list | None = None,
+            threads: int = 1) -> DrcResult:
     """Run the kit deck on `gds` (top cell `topcell`, default: the file's single top cell)
-    in `run_dir` (emptied of old *.lyrdb first) and count the violations per rule."""
+    in `run_dir` (emptied of old *.lyrdb first) and count the violations per rule.
+    One KLayout thread by default: the extra-rules deck in deep mode with 8 threads once
+    spun for over 10 minutes on a cell it checks in 25 s with one thread; tests already
+    run one DRC per core."""
     gds, topcell = resolve_gds(gds, topcell)
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     for old in run_dir.glob("*.lyrdb"):
         old.unlink()   # stale results must not be counted (or hide a failed run)
     cmd = [kit.kit_python(), str(drc_script()), f"--path={gds}", f"--topcell={topcell}",
-           f"--run_dir={run_dir}", "--no_density"]
+           f"--run_dir={run_dir}", "--no_density", f"--density_thr={threads}"]
     cmd += [f"--table={t}" for t in (table or [])]
     print(f"drc: {topcell} ({gds.name}) -> {run_dir}", flush=True)
     t0 = time.time()
     with open(run_dir / "run_drc.out", "w") as out:
-        proc = subprocess.run(cmd, stdout=out, stderr=subprocess.STDOUT, env=kit.kit_env(), cwd=run_dir)
+        try:
+            proc = subprocess.run(cmd, stdout=out, stderr=subprocess.STDOUT, env=kit.kit_env(), cwd=run_dir,
+                                  timeout=HANG_GUARD_S)
+        except subprocess.TimeoutExpired:
+            raise DrcToolError(f"run_drc.py on {topcell} did not finish in {HANG_GUARD_S} s (hung); "
+                               f"see {run_dir / 'run_drc.out'}") from None
     result = DrcResult(gds, topcell, run_dir, seconds=time.time() - t0, exit_code=proc.returncode)
     result.lyrdb_files = sorted(run_dir.glob("*.lyrdb"))
     if not result.lyrdb_files:
