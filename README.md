@@ -16,6 +16,9 @@ OpenSTA, Yosys, Icarus), the kit in `$PDK_ROOT/ihp-sg13g2` and `$PYTHON_EXE` (a 
 klayout for the kit's `run_drc.py` / `run_lvs.py`).  Without the kit, set-up and tests stop
 with `nokit` and fail.
 
+The PCells also load into KLayout: `klayout -rm scripts/klayout_coral.py` puts the library
+`coral` (DoubleHeightFrame, MosStack, TieRow, GateContact) in the GUI.
+
 One step on one cell: `make drc CELL=coral_ls_up_xc_x1` (also `lvs`, `nwb1`, `qa`,
 `originality`, `extract`, `sim CORNER=slow`), `make lib`, `make lef`, `make verilog`,
 `make block`.
