@@ -47,6 +47,16 @@ def resolve_gds(cell_or_gds, topcell=None):
     return path.resolve(), topcell or text
 
 
+def read_top(cell_or_gds, topcell=None):
+    """(layout, top cell) read from a cell name or a GDS path."""
+    gds, topcell = resolve_gds(cell_or_gds, topcell)
+    ly = db.Layout()
+    ly.read(str(gds))
+    if not ly.has_cell(topcell):
+        raise ValueError(f"{gds} has no cell {topcell!r}")
+    return ly, ly.cell(topcell)
+
+
 def prboundary(cell: db.Cell) -> db.Box:
     box = cell.bbox_per_layer(cell.layout().layer(*LAYERS["prBoundary"]))
     if box.empty():

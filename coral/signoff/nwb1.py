@@ -21,7 +21,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from coral.signoff.arrays import resolve_gds
+from coral.signoff.arrays import read_top
 from coral.tech import LAYERS, RULES, to_dbu
 
 METALS = ("Metal1", "Metal2", "Metal3")
@@ -172,12 +172,7 @@ def check(ly: db.Layout, top: db.Cell, min_space: float = RULES["NW.b1"]) -> NwR
 
 
 def check_gds(gds, topcell: str | None = None) -> NwResult:
-    gds, topcell = resolve_gds(gds, topcell)
-    ly = db.Layout()
-    ly.read(str(gds))
-    if not ly.has_cell(topcell):
-        raise ValueError(f"{gds} has no cell {topcell!r}")
-    return check(ly, ly.cell(topcell))
+    return check(*read_top(gds, topcell))
 
 
 def main(argv=None) -> int:

@@ -13,7 +13,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from coral import kit
-from coral.signoff.arrays import resolve_gds
+from coral.signoff.arrays import read_top
 from coral.tech import LAYERS
 
 XOR_LAYERS = ("Activ", "GatPoly", "Metal1")
@@ -105,10 +105,7 @@ def check_cell(ly: db.Layout, cell: db.Cell, kit_layouts=None) -> OriginalityRes
 
 
 def check_gds(gds, topcell: str | None = None) -> OriginalityResult:
-    gds, topcell = resolve_gds(gds, topcell)
-    ly = db.Layout()
-    ly.read(str(gds))
-    return check_cell(ly, ly.cell(topcell))
+    return check_cell(*read_top(gds, topcell))
 
 
 def main(argv=None) -> int:
@@ -119,10 +116,7 @@ def main(argv=None) -> int:
     kits = _kit_layouts()
     bad = 0
     for item in args.cell_or_gds:
-        gds, top = resolve_gds(item, args.topcell)
-        ly = db.Layout()
-        ly.read(str(gds))
-        result = check_cell(ly, ly.cell(top), kits)
+        result = check_cell(*read_top(item, args.topcell), kits)
         print(result.summary())
         bad += not result.original
     return 1 if bad else 0

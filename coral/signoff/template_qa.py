@@ -14,7 +14,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from coral.signoff.arrays import resolve_gds
+from coral.signoff.arrays import read_top
 from coral.signoff.nwb1 import flat_copy
 from coral.tech import LAYERS, TEMPLATE as T, to_dbu
 
@@ -194,12 +194,7 @@ def check_cell(ly: db.Layout, top: db.Cell) -> QaResult:
 
 
 def check_gds(gds, topcell: str | None = None) -> QaResult:
-    gds, topcell = resolve_gds(gds, topcell)
-    ly = db.Layout()
-    ly.read(str(gds))
-    if not ly.has_cell(topcell):
-        raise ValueError(f"{gds} has no cell {topcell!r}")
-    return check_cell(ly, ly.cell(topcell))
+    return check_cell(*read_top(gds, topcell))
 
 
 def main(argv=None) -> int:
