@@ -1,17 +1,9 @@
-"""The coral cells: name -> builder.  Each builder draws one flat cell from coral PCells."""
+"""The coral cells: the cell table (coral.cells.table) and access to each cell's layout module."""
 import importlib
 
-CELL_MODULES = {
-    "coral_tap_dh": "coral.cells.tap_dh",
-    "coral_ls_up_xc_x1": "coral.cells.ls_up_xc_x1",
-}
-
-
-def names():
-    return list(CELL_MODULES)
+from coral.cells.table import CELLS, Cell, Pin, cells, get, names, the_tap  # noqa: F401
 
 
 def module(name: str):
-    if name not in CELL_MODULES:
-        raise KeyError(f"unknown cell {name!r}; known cells: {', '.join(CELL_MODULES)}")
-    return importlib.import_module(CELL_MODULES[name])
+    """The layout module of a cell (its build() draws the flat cell)."""
+    return importlib.import_module(get(name).module)
