@@ -7,5 +7,7 @@ def run(main):
     try:
         sys.exit(main())
     except (ValueError, RuntimeError, KeyError, FileNotFoundError) as exc:
-        print(f"error: {exc}", file=sys.stderr)
+        # str() of a KeyError quotes its message: print the message itself
+        msg = exc.args[0] if isinstance(exc, KeyError) and exc.args else exc
+        print(f"error: {msg}", file=sys.stderr)
         sys.exit(2)

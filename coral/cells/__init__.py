@@ -1,7 +1,9 @@
 """The coral cells: the cell table (coral.cells.table) and access to each cell's layout module."""
 import importlib
 
-from coral.cells.table import CELLS, Cell, Pin, cells, get, names, the_tap  # noqa: F401
+from coral.cells.table import (  # noqa: F401
+    CELLS, DECAP, DOWN, FILL, ISOLATION, KINDS, TAP, UP, Cell, Pin, cells, characterised, corners, get,
+    names, tapless, the_tap)
 
 
 def module(name: str):

@@ -104,6 +104,16 @@ class Cell:
     def is_shifter(self) -> bool:
         return self.kind in SHIFTERS
 
+    @property
+    def is_tap(self) -> bool:
+        return self.kind == TAP
+
+    @property
+    def has_devices(self) -> bool:
+        """Its CDL holds at least one device: the kit LVS deck extracts nothing for a cell
+        without (a tap is checked beside a partner that has some), Magic neither."""
+        return bool(_cdl_devices(self.cdl, self.name))
+
     # --- one-input one-output cells (shifters): what characterisation and benches use
     @property
     def inp(self):
@@ -161,6 +171,25 @@ CELLS = (
                                    "liberty_delay_halved")),
 )
 
+def _cdl_devices(path: Path, name: str) -> list:
+    """Device lines (M..., X...) of `.SUBCKT name` in a CDL file."""
+    if not path.is_file():
+        raise FileNotFoundError(f"cell {name}: its CDL {path} does not exist")
+    inside, devices = False, []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].upper()
+        if head == ".SUBCKT":
+            inside = len(words) > 1 and words[1] == name
+        elif head == ".ENDS":
+            inside = False
+        elif inside and head[0] in "MX":
+            devices.append(line)
+    return devices
+
+
 _BY_NAME = {c.name: c for c in CELLS}
 if len(_BY_NAME) != len(CELLS):
     raise ValueError("cell table: a name is declared twice")
@@ -181,6 +210,22 @@ def get(name) -> Cell:
 
 def cells(kind=None):
     return [get(n) for n in names(kind)]
+
+
+def tapless():
+    """Names of the cells that tie no wells themselves (every cell but the tap): they are
+    signed off beside the tap."""
+    return [c.name for c in CELLS if not c.is_tap]
+
+
+def characterised(corner=None):
+    """Names of the characterised cells (at `corner`, when given), in table order."""
+    return [c.name for c in CELLS if c.characterised and (corner is None or corner in c.corners)]
+
+
+def corners():
+    """Every corner some cell is characterised at (one Liberty library each), in table order."""
+    return list(dict.fromkeys(k for c in CELLS for k in c.corners))
 
 
 def the_tap() -> Cell:
