@@ -1,5 +1,6 @@
-"""Layout sign-off of every cell: template, kit DRC (in context and in an abutment array with
-kit rows above and below), our NW.b1 check, kit LVS against the hand-written CDL, originality."""
+"""Layout sign-off of every cell of the table: template, kit DRC (in context and, for every
+tapless cell, in an abutment array with kit rows above and below), our NW.b1 check (every
+tapless cell in context and in its array), kit LVS against the hand-written CDL, originality."""
 import pytest
 
 from coral import cells
@@ -9,6 +10,7 @@ from coral.signoff import arrays, drc, lvs, nwb1, originality, template_qa
 from conftest import ROOT
 
 CELLS = cells.names()
+TAPLESS = cells.tapless()
 
 
 def test_coral_pcell_library_is_registered():
@@ -30,16 +32,18 @@ def test_drc_in_context(gds_dir, run_dir, cell):
     assert result.clean, result.summary()
 
 
-def test_drc_abutment_array_with_kit_rows(gds_dir, run_dir):
-    gds = arrays.abutment_array(run_dir, gds_dir=gds_dir)
+@pytest.mark.parametrize("cell", TAPLESS)
+def test_drc_abutment_array_with_kit_rows(gds_dir, run_dir, cell):
+    gds = arrays.abutment_array(cell, run_dir, gds_dir=gds_dir)
     result = drc.run_drc(gds, run_dir / "drc")
     assert result.clean, result.summary()
 
 
 @pytest.mark.parametrize("layout", ["context", "array"])
-def test_nwb1(gds_dir, run_dir, layout):
-    gds = (arrays.in_context("coral_ls_up_xc_x1", run_dir, gds_dir=gds_dir) if layout == "context"
-           else arrays.abutment_array(run_dir, gds_dir=gds_dir))
+@pytest.mark.parametrize("cell", TAPLESS)
+def test_nwb1(gds_dir, run_dir, cell, layout):
+    gds = (arrays.in_context(cell, run_dir, gds_dir=gds_dir) if layout == "context"
+           else arrays.abutment_array(cell, run_dir, gds_dir=gds_dir))
     result = nwb1.check_gds(gds)
     assert not result.violations, result.summary()
 

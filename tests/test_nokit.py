@@ -3,6 +3,7 @@ import os
 import subprocess
 import sys
 
+from coral import cells
 from conftest import ROOT
 
 
@@ -18,7 +19,7 @@ def test_missing_kit_fails_with_nokit(tmp_path):
 
 def test_cli_without_kit_names_it(tmp_path):
     env = dict(os.environ, PDK_ROOT=str(tmp_path / "no-kit-here"))
-    proc = subprocess.run([sys.executable, "-m", "coral.signoff.drc", "coral_tap_dh", "--run-dir", str(tmp_path)],
+    proc = subprocess.run([sys.executable, "-m", "coral.signoff.drc", cells.names()[0], "--run-dir", str(tmp_path)],
                           cwd=ROOT, env=env, capture_output=True, text=True)
     assert proc.returncode != 0
     assert "nokit" in proc.stdout + proc.stderr

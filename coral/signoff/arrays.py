@@ -1,27 +1,26 @@
 """Test layouts for sign-off, built from build/gds/*.gds into a run folder:
 
-- in_context(cell): tap | cell | tap, abutted on the 0.48 site grid.  The shifter is tapless,
-  so its wells are only tied in this context (used by DRC, NW.b1 and LVS).
-- abutment_array(): tap | shifter R0 | shifter MY | shifter R0 | tap, with a row of kit
+- in_context(cell): tap | cell | tap, abutted on the 0.48 site grid.  Every cell but the tap
+  is tapless, so its wells are only tied in this context (used by DRC, NW.b1 and LVS).
+- abutment_array(cell): tap | cell R0 | cell MY | cell R0 | tap, with a row of kit
   stdcells below (flipped MX: VSS on y=0) and above (R0: VSS on y=7.56).
+The tap is the cell table's tap (coral.cells.the_tap()); tap_partner() is the cell the tap
+itself is checked beside.
 
 Kit cells are read from the kit GDS and placed as instances (only in the run folder).
 
-    python -m coral.signoff.arrays --run-dir D [--cell CELL]
+    python -m coral.signoff.arrays CELL --run-dir D
 """
 import argparse
-import sys
 from pathlib import Path
 
 import klayout.db as db
 
-from coral import kit
+from coral import cells, kit
 from coral.tech import LAYERS, TEMPLATE, to_dbu
 
 REPO = Path(__file__).resolve().parents[2]
 GDS_DIR = REPO / "build" / "gds"
-TAP = "coral_tap_dh"
-SHIFTER = "coral_ls_up_xc_x1"
 KIT_ROW_PATTERN = ("sg13g2_inv_1", "sg13g2_nand2_1")   # repeated, the rest filled with fill_1
 KIT_FILL = "sg13g2_fill_1"
 
@@ -130,9 +129,25 @@ def _write(ly: db.Layout, top: db.Cell, run_dir, flat=False) -> Path:
     return path
 
 
-def in_context(cell: str = SHIFTER, run_dir=".", tap: str = TAP, flat=False,
+def tap_name(tap: str | None = None) -> str:
+    """The tap to place beside a cell: `tap`, else the cell table's tap."""
+    return cells.get(tap).name if tap else cells.the_tap().name
+
+
+def tap_partner() -> str:
+    """The cell the tap is checked beside (LVS, NW.b1 of a damaged tap): the first cell of
+    the table that is not a tap and has devices (the kit deck extracts nothing without)."""
+    for c in cells.cells():
+        if not c.is_tap and c.has_devices:
+            return c.name
+    raise ValueError(f"the cell table has no cell with devices to check the tap beside; cells: "
+                     f"{', '.join(cells.names())}")
+
+
+def in_context(cell: str, run_dir=".", tap: str | None = None, flat=False,
                gds_dir: Path = GDS_DIR) -> Path:
     """tap | cell | tap as run_dir/ctx_<cell>.gds (top cell ctx_<cell>)."""
+    cell, tap = cells.get(cell).name, tap_name(tap)
     ly = _new_layout()
     tap_c = import_cell(ly, Path(gds_dir) / f"{tap}.gds", tap)
     cell_c = import_cell(ly, Path(gds_dir) / f"{cell}.gds", cell)
@@ -148,45 +163,47 @@ def kit_row_cells(ly: db.Layout, width: int):
         raise kit.NoKit(f"kit stdcell GDS missing: {gds}")
     pattern = [import_cell(ly, gds, n) for n in KIT_ROW_PATTERN]
     fill = import_cell(ly, gds, KIT_FILL)
-    cells, x, i = [], 0, 0
+    row, x, i = [], 0, 0
     while True:
         c = pattern[i % len(pattern)]
         if x + prboundary(c).width() > width:
             break
-        cells.append(c)
+        row.append(c)
         x += prboundary(c).width()
         i += 1
     fw = prboundary(fill).width()
     if (width - x) % fw:
         raise ValueError(f"row width {width} dbu is not a multiple of {KIT_FILL} width {fw}")
-    cells += [fill] * ((width - x) // fw)
-    return cells
+    row += [fill] * ((width - x) // fw)
+    return row
 
 
-def abutment_array(run_dir=".", shifter: str = SHIFTER, tap: str = TAP,
+def abutment_array(cell: str, run_dir=".", tap: str | None = None,
                    gds_dir: Path = GDS_DIR, name: str = "array_abut") -> Path:
-    """tap, shifter R0, MY, R0, tap; kit rows abutting below (MX) and above (R0)."""
+    """tap, cell R0, MY, R0, tap; kit rows abutting below (MX) and above (R0)."""
+    cell, tap = cells.get(cell).name, tap_name(tap)
     ly = _new_layout()
     tap_c = import_cell(ly, Path(gds_dir) / f"{tap}.gds", tap)
-    sh_c = import_cell(ly, Path(gds_dir) / f"{shifter}.gds", shifter)
+    sh_c = import_cell(ly, Path(gds_dir) / f"{cell}.gds", cell)
     top = ly.create_cell(name)
     width = _place_dh(top, [(tap_c, False), (sh_c, False), (sh_c, True), (sh_c, False), (tap_c, False)])
-    cells = kit_row_cells(ly, width)
-    _place_row(top, cells, True, 0)                             # below: VSS rail on y=0
-    _place_row(top, cells, False, to_dbu(TEMPLATE.height))      # above: VSS rail on y=7.56
+    row = kit_row_cells(ly, width)
+    _place_row(top, row, True, 0)                               # below: VSS rail on y=0
+    _place_row(top, row, False, to_dbu(TEMPLATE.height))        # above: VSS rail on y=7.56
     return _write(ly, top, run_dir)
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="build sign-off test layouts")
+    ap.add_argument("cell", help=f"one of {', '.join(cells.names())}")
     ap.add_argument("--run-dir", required=True)
-    ap.add_argument("--cell", default=SHIFTER)
     ap.add_argument("--gds-dir", default=str(GDS_DIR))
     args = ap.parse_args(argv)
     print(in_context(args.cell, args.run_dir, gds_dir=Path(args.gds_dir)))
-    print(abutment_array(args.run_dir, args.cell, gds_dir=Path(args.gds_dir)))
+    print(abutment_array(args.cell, args.run_dir, gds_dir=Path(args.gds_dir)))
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from coral.cli import run
+    run(main)

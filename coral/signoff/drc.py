@@ -5,7 +5,6 @@ result databases (*.lyrdb), never from the exit code alone.
 """
 import argparse
 import subprocess
-import sys
 import time
 from collections import Counter
 from dataclasses import dataclass, field
@@ -126,4 +125,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from coral.cli import run
+    run(main)

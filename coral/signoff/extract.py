@@ -1,7 +1,7 @@
 """Magic C-only extraction of one GDS cell into an ngspice subcircuit with parasitic C.
 
 extract(gds, cell, run_dir, cdl=None) -> Path of <run_dir>/<cell>.spice
-Coral cells are tapless (coral_tap_dh ties the wells and the substrate beside them), so Magic
+Coral cells are tapless (the library's tap ties the wells and the substrate beside them), so Magic
 leaves the body nets of a lone cell floating (e.g. `dw_0_0#`, `w_n48_350#`, and `sub` for the
 substrate side of the capacitors).  The returned
 netlist ties each body-only net as the tap would: substrate and nmos bodies to VSS, a pmos body to the one

@@ -5,7 +5,9 @@ pins: pass = the log says the netlists match AND the extracted top cell has exac
 subckt's pins (same names, same count).
 
 The tap has no devices and the kit deck extracts nothing for a device-less cell, so the tap
-is checked inside the shifter's context (lvs_cell(TAP) runs that).  Tapless cells are compared in context: tap | cell | tap, flattened,
+is checked inside the context of a partner from the cell table (arrays.tap_partner(): the
+first cell with devices; lvs_cell(<the tap>) runs that).  Tapless cells are compared in
+context: tap | cell | tap, flattened,
 against a wrapper CDL that instantiates cdl/<tap>.cdl and cdl/<cell>.cdl.  Hierarchically the
 cell alone cannot match (its NWell/substrate is a separate, unlabelled net until the tap ties
 it), so both sides are flat: the layout is flattened and the kit deck's align step flattens the
@@ -18,13 +20,12 @@ add VDD/VDDH/VSS, which the cell has too).
 """
 import argparse
 import subprocess
-import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from coral import kit
-from coral.signoff.arrays import GDS_DIR, REPO, SHIFTER, TAP, in_context, resolve_gds
+from coral import cells, kit
+from coral.signoff.arrays import GDS_DIR, REPO, in_context, resolve_gds, tap_name, tap_partner
 
 CDL_DIR = REPO / "cdl"
 MATCH = "Netlists match"
@@ -151,18 +152,24 @@ def run_lvs(gds, cdl, run_dir, topcell: str | None = None, pins_of: str | None =
 
 
 def lvs_cell(cell: str, run_dir, gds_dir: Path = GDS_DIR, cdl_dir: Path = CDL_DIR,
-             tap: str = TAP, partner: str = SHIFTER) -> LvsResult:
+             tap: str | None = None, partner: str | None = None) -> LvsResult:
     """A tapless cell in context (tap | cell | tap, flat), pins checked against its own CDL.
 
     The tap has no devices, and the kit deck extracts no circuit at all for a device-less
     cell (even the kit's sg13g2_fill_1 gives "don't match"), so the tap is compared where its
-    ties matter: tap | partner | tap.  Its pins must then also be among the context's pins."""
+    ties matter: tap | partner | tap (partner: arrays.tap_partner() unless given).  Its pins
+    must then also be among the context's pins."""
     run_dir = Path(run_dir)
+    entry, tap = cells.get(cell), tap_name(tap)
     if cell == tap:
-        result = lvs_cell(partner, run_dir, gds_dir, cdl_dir, tap)
+        result = lvs_cell(partner or tap_partner(), run_dir, gds_dir, cdl_dir, tap)
         tap_pins = subckt_pins((Path(cdl_dir) / f"{tap}.cdl").read_text(), tap)
         result.missing_tap_pins = sorted(set(tap_pins) - set(result.layout_pins))
         return result
+    if not entry.has_devices:
+        # the deck would extract nothing and report a mismatch whatever the layout holds
+        raise ValueError(f"{cell} ({entry.kind}) has no devices in {entry.cdl}: the kit LVS has "
+                         "nothing to compare; only the tap has a context (its partner) for that")
     cell_cdl = Path(cdl_dir) / f"{cell}.cdl"
     run_dir.mkdir(parents=True, exist_ok=True)
     gds = in_context(cell, run_dir, tap=tap, flat=True, gds_dir=Path(gds_dir))
@@ -195,4 +202,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from coral.cli import run
+    run(main)

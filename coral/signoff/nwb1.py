@@ -14,13 +14,13 @@ A tapless cell alone has a floating 1.2 V NWell: check cells in context (arrays.
     python -m coral.signoff.nwb1 CELL_OR_GDS [--topcell T] [--run-dir D]
 """
 import argparse
-import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
+from coral import cells
 from coral.signoff.arrays import read_top
 from coral.tech import LAYERS, RULES, to_dbu
 
@@ -177,13 +177,14 @@ def check_gds(gds, topcell: str | None = None) -> NwResult:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="NW.b1: NWells of different supplies >= 1.80 um apart")
-    ap.add_argument("cell_or_gds", help="cell name (checked in context: tap | cell | tap) or GDS path")
+    ap.add_argument("cell_or_gds", help="cell name (checked in context: tap | cell | tap; the tap alone) or GDS path")
     ap.add_argument("--topcell")
     ap.add_argument("--run-dir", help="where the in-context layout of a cell name is written")
     ap.add_argument("--alone", action="store_true", help="check a cell name without its taps")
     args = ap.parse_args(argv)
     target = args.cell_or_gds
-    if not Path(target).suffix and not args.alone and target != "coral_tap_dh":
+    # a cell name is checked beside the taps, but the tap ties its own wells: alone
+    if not Path(target).suffix and not args.alone and not cells.get(target).is_tap:
         import tempfile
         from coral.signoff.arrays import in_context
         target = in_context(target, args.run_dir or tempfile.mkdtemp(prefix="nwb1_"))
@@ -193,4 +194,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from coral.cli import run
+    run(main)
