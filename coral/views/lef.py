@@ -1,8 +1,9 @@
 """LEF view generated from the cell layouts (build/gds/*.gds).
 
-SITE coral_dh_site plus one MACRO per cell: SIZE from the prBoundary, PINs from pin shapes
-(<metal>/2, named by the label on <metal>/25 inside them), OBS from every other Metal1..3
-shape.  Output is sorted and fixed-format, so the committed LEF can be compared byte for byte
+SITE coral_dh_site plus one MACRO per cell of the cell table (coral.cells), in name order:
+SIZE from the prBoundary, CLASS from the cell's kind, PINs from pin shapes (<metal>/2, named
+by the label on <metal>/25 inside them; signal directions from the table), OBS from every
+other Metal1..3 shape.  Output is sorted and fixed-format, so the committed LEF can be compared byte for byte
 with a regenerated one.  check_pins() verifies that every LEF pin rectangle lies on a GDS pin
 shape of the same name and layer.
 
@@ -16,15 +17,15 @@ from pathlib import Path
 
 import klayout.db as db
 
-from coral import kit
+from coral import cells, kit
 from coral.tech import LAYERS, LIB_NAME, SITE_NAME, TEMPLATE
 
 REPO = Path(__file__).resolve().parents[2]
 GDS_DIR = REPO / "build" / "gds"
 LEF_PATH = REPO / "views" / f"{LIB_NAME}.lef"
 METALS = ("Metal1", "Metal2", "Metal3")     # LEF layer names = tech LEF names
-TAP_CELLS = ("coral_tap_dh",)
-SIGNAL_DIRECTION = {"A": "INPUT", "X": "OUTPUT"}
+# LEF CLASS by kind of cell (coral.cells.table KINDS); every other kind is plain CORE
+CLASS_BY_KIND = {cells.TAP: "CORE WELLTAP", cells.FILL: "CORE SPACER", cells.DECAP: "CORE"}
 SUPPLY_USE = {"VDD": "POWER", "VDDH": "POWER", "VSS": "GROUND"}
 ABUTMENT_PINS = ("VDD", "VSS")              # the Metal1 rails
 
@@ -82,9 +83,11 @@ def _pin_header(cell: str, name: str) -> list:
         if name in ABUTMENT_PINS:
             lines.append("    SHAPE ABUTMENT ;")
         return lines
-    if name not in SIGNAL_DIRECTION:
-        raise LefError(f"{cell}: pin {name!r} has no direction; known: {sorted(SIGNAL_DIRECTION)}")
-    return [f"    DIRECTION {SIGNAL_DIRECTION[name]} ;", "    USE SIGNAL ;"]
+    try:
+        direction = cells.get(cell).pin(name).direction
+    except KeyError as err:
+        raise LefError(f"{cell}: layout pin {name!r} is not a supply nor in the cell table: {err.args[0]}") from None
+    return [f"    DIRECTION {direction.upper()} ;", "    USE SIGNAL ;"]
 
 
 def macro_lines(ly: db.Layout, cell: db.Cell) -> list:
@@ -94,7 +97,7 @@ def macro_lines(ly: db.Layout, cell: db.Cell) -> list:
     if pr.left != 0 or pr.bottom != 0:
         raise LefError(f"{cell.name}: prBoundary {pr} not at the origin")
     pins = cell_pins(ly, cell)
-    cls = "CORE WELLTAP" if cell.name in TAP_CELLS else "CORE"
+    cls = CLASS_BY_KIND.get(cells.get(cell.name).kind, "CORE")
     out = [f"MACRO {cell.name}", f"  CLASS {cls} ;", "  ORIGIN 0 0 ;",
            f"  FOREIGN {cell.name} 0 0 ;", f"  SIZE {_fmt(pr.width())} BY {_fmt(pr.height())} ;",
            "  SYMMETRY Y ;", f"  SITE {SITE_NAME} ;"]
@@ -120,9 +123,12 @@ def macro_lines(ly: db.Layout, cell: db.Cell) -> list:
 
 
 def _gds_files(gds_dir: Path):
-    files = sorted(Path(gds_dir).glob("coral_*.gds"))
-    if not files:
-        raise FileNotFoundError(f"no coral_*.gds in {gds_dir} (run `make cells`)")
+    """<gds_dir>/<cell>.gds of every cell of the table, in name order (a stray GDS of a
+    cell not in the table is no part of the library)."""
+    files = [Path(gds_dir) / f"{name}.gds" for name in sorted(cells.names())]
+    missing = [str(f) for f in files if not f.is_file()]
+    if missing:
+        raise FileNotFoundError(f"no layout {', '.join(missing)} (run `make cells`)")
     return files
 
 
@@ -135,7 +141,7 @@ def _load(gds: Path):
 
 
 def generate(gds_dir: Path = GDS_DIR) -> str:
-    """The LEF text for every build/gds/coral_*.gds (top cell = file name)."""
+    """The LEF text for every cell of the table (build/gds/<cell>.gds, top cell = cell)."""
     lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
              f"SITE {SITE_NAME}", "  CLASS CORE ;", "  SYMMETRY Y ;",
              f"  SIZE {_fmt(round(TEMPLATE.site_w * 1000))} BY {_fmt(round(TEMPLATE.height * 1000))} ;",

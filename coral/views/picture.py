@@ -1,6 +1,6 @@
 """A PNG picture of a cell (or any GDS), drawn with the kit's layer colours.
 
-    python -m coral.views.picture build/gds/coral_ls_up_xc_x1.gds out.png
+    python -m coral.views.picture build/gds/CELL.gds out.png [TOP]
 """
 import sys
 from pathlib import Path
