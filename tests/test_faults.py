@@ -81,5 +81,5 @@ def test_liberty_delay_halved_caught_by_liberty_checks(gds_dir, run_dir):
     damaged = faults.liberty_delay_halved(committed, run_dir / "lib")
     assert libcheck.compare_liberty(damaged, committed), "halved delay within 1 % of the original"
     spice = extract.extract(gds_dir / f"{CELL}.gds", CELL, run_dir / "ext", CDL / f"{CELL}.cdl")
-    check = libcheck.resim_arc(damaged, spice, "typ", run_dir / "resim", slew_index=1, load_index=1)
+    check = libcheck.resim_arc(damaged, CELL, spice, "typ", run_dir / "resim", slew_index=1, load_index=1)
     assert not check.ok, "re-simulated arc agrees with a halved table entry"

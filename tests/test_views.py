@@ -1,20 +1,18 @@
 """Views: the committed LEF equals one generated from the layout and its pins lie on the pin
-shapes; Liberty reads in OpenSTA without a warning, matches a fresh characterisation of the
-extracted cell (1 % or 0.5 ps) and one re-simulated arc (5 % or 2 ps); Verilog delays come
-from the Liberty file."""
-import os
-
+shapes; Liberty reads in OpenSTA without a warning and, for every characterised cell of the
+table at each of its corners, matches a fresh characterisation of the extracted cell (1 % or
+0.5 ps) and one re-simulated arc (5 % or 2 ps); Verilog delays come from the Liberty file."""
 import pytest
 
+from coral import cells, kit
 from coral.signoff import extract, libcheck
 from coral.views import lef, liberty, verilog
 
-from coral import kit
 from conftest import ROOT
 
-CELL = "coral_ls_up_xc_x1"
 VIEWS = ROOT / "views"
-CORNERS = ["typ", "slow"]
+CORNERS = cells.corners()                      # one Liberty library each
+CELL_CORNERS = [(c.name, k) for c in cells.cells() if c.characterised for k in c.corners]
 
 
 def _workers():
@@ -22,9 +20,8 @@ def _workers():
     return max(1, kit.cores() // 4)
 
 
-@pytest.fixture
-def extracted(gds_dir, run_dir):
-    return extract.extract(gds_dir / f"{CELL}.gds", CELL, run_dir / "ext", ROOT / "cdl" / f"{CELL}.cdl")
+def _extracted(gds_dir, run_dir, cell):
+    return extract.extract(gds_dir / f"{cell}.gds", cell, run_dir / "ext", cells.get(cell).cdl)
 
 
 def test_lef_equals_generated(gds_dir):
@@ -41,16 +38,17 @@ def test_liberty_reads_in_opensta_without_warning(corner, run_dir):
     assert libcheck.sta_problems(liberty.library_path(corner, VIEWS), run_dir) == []
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-def test_liberty_matches_fresh_characterisation(corner, gds_dir, run_dir, extracted):
-    problems = libcheck.fresh_compare(liberty.library_path(corner, VIEWS), extracted, corner,
-                                      run_dir / "char", gds_dir=gds_dir, workers=_workers())
+@pytest.mark.parametrize("cell,corner", CELL_CORNERS)
+def test_liberty_matches_fresh_characterisation(cell, corner, gds_dir, run_dir):
+    problems = libcheck.fresh_compare(liberty.library_path(corner, VIEWS), cell, _extracted(gds_dir, run_dir, cell),
+                                      corner, run_dir / "char", gds_dir=gds_dir, workers=_workers())
     assert problems == [], "\n".join(problems[:20])
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-def test_liberty_arc_resimulated_on_extracted(corner, run_dir, extracted):
-    check = libcheck.resim_arc(liberty.library_path(corner, VIEWS), extracted, corner, run_dir)
+@pytest.mark.parametrize("cell,corner", CELL_CORNERS)
+def test_liberty_arc_resimulated_on_extracted(cell, corner, gds_dir, run_dir):
+    check = libcheck.resim_arc(liberty.library_path(corner, VIEWS), cell, _extracted(gds_dir, run_dir, cell),
+                               corner, run_dir)
     assert check.ok, check.mismatches
 
 

@@ -6,7 +6,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from coral.char.cells import ShifterSpec, spec_for
+from coral import cells
+from coral.cells import Cell
 from coral.sim.netlist import load_subckt
 from coral.char.result import DELAY_PCT, SLEW_HIGH_PCT, SLEW_LOW_PCT, CellChar
 from coral import kit
@@ -32,7 +33,7 @@ def _ramp_ns(slew_ns):
     return slew_ns / ((SLEW_HIGH_PCT - SLEW_LOW_PCT) / 100.0)
 
 
-def _nodes(spec: ShifterSpec):
+def _nodes(spec: Cell):
     nodes = {spec.inp: "a_in", spec.out: "x_out", spec.ground: "0"}
     nodes.update({rail: rail.lower() for rail in spec.power_pins})
     return nodes
@@ -44,14 +45,16 @@ def _supplies(spec, corner):
 
 
 def rail_volts(spec, corner):
-    """pg pin -> volts at this corner (the shifter's in rail is the core VDD)."""
-    return {spec.in_rail: corner.vdd, spec.out_rail: corner.vddh, spec.ground: 0.0}
+    """pg pin -> volts at this corner: VDD is the core supply, VDDH the 3.3 V one."""
+    supply = {"VDD": corner.vdd, "VDDH": corner.vddh}
+    return {spec.in_rail: supply[spec.in_rail], spec.out_rail: supply[spec.out_rail], spec.ground: 0.0}
 
 
-def point_deck(subckt, spec: ShifterSpec, corner, slew_ns, load_pf):
+def point_deck(subckt, spec: Cell, corner, slew_ns, load_pf):
     """Input rises at EDGE_AT_NS, falls one window later; measures both arcs, the
     charge drawn from each rail and from the input source in each window."""
-    vin, vout = corner.vdd, corner.vddh
+    volts = rail_volts(spec, corner)
+    vin, vout = volts[spec.in_rail], volts[spec.out_rail]
     ramp = _ramp_ns(slew_ns)
     window = ramp + SETTLE_NS
     t_r, t_f = EDGE_AT_NS, EDGE_AT_NS + window
@@ -90,7 +93,7 @@ def leakage_deck(subckt, spec, corner, input_high):
         ngspice.model_lines(corner),
         subckt.text,
         _supplies(spec, corner),
-        f"vin a_in 0 {corner.vdd if input_high else 0.0}",
+        f"vin a_in 0 {rail_volts(spec, corner)[spec.in_rail] if input_high else 0.0}",
         subckt.instance("xdut", _nodes(spec)),
         ".control", "set num_threads=1", "op",
     ]
@@ -117,13 +120,13 @@ def simulate_point(subckt, spec, corner, slew_ns, load_pf, run_dir, name="point"
             "v_out_after_r", "v_out_after_f"] + [f"q_{r.lower()}_{e}" for r in rails for e in "rf"]
     where = f"{Path(run_dir) / name}.sp"
     _need(meas, keys, where)
-    vout = corner.vddh
+    volts = rail_volts(spec, corner)
+    vout = volts[spec.out_rail]
     end_r, end_f = (0.0, vout) if spec.inverting else (vout, 0.0)
     for key, want in (("v_out_after_r", end_r), ("v_out_after_f", end_f)):
         if abs(meas[key] - want) > SETTLED_FRAC * vout:
             raise CharError(f"{where}: output {meas[key]:.3f} V at the end of a window, want {want} V "
                             f"within {SETTLED_FRAC:.0%}: window {window:.2f} ns too short or cell broken")
-    volts = rail_volts(spec, corner)
     return {
         "slew": slew_ns, "load": load_pf, "window": window,
         "cell_rise" if not spec.inverting else "cell_fall": meas["d_in_r"] * 1e9,
@@ -172,11 +175,16 @@ def _pool_map(jobs, run_dir, workers, label):
 
 def characterise(cell, netlist, corner="typ", run_dir="run/char", slews=SLEWS_NS, loads=LOADS_PF,
                  workers=None) -> CellChar:
-    """Characterise `cell` from `netlist` (CDL or SPICE, connected by pin name) at `corner`
-    ("typ"/"slow").  workers defaults to the cores we may use."""
-    spec = spec_for(cell)
-    if not isinstance(spec, ShifterSpec):
-        raise CharError(f"{cell} is a physical-only cell: nothing to simulate")
+    """Characterise `cell` (a name or entry of the cell table) from `netlist` (CDL or SPICE,
+    connected by pin name) at `corner` ("typ"/"slow").  workers defaults to the cores we may use."""
+    spec = cell if isinstance(cell, Cell) else cells.get(cell)
+    cell = spec.name
+    if not spec.characterised:
+        raise CharError(f"{cell} is a physical-only cell in the cell table: nothing to simulate; "
+                        f"characterised cells: {', '.join(cells.characterised())}")
+    if len(spec.inputs) != 1 or len(spec.outputs) != 1:
+        raise CharError(f"{cell}: the characterisation takes one input and one output, "
+                        f"the table gives {[p.name for p in spec.pins]}")
     if corner not in ngspice.CORNERS:
         raise CharError(f"corner {corner!r}; known: {', '.join(ngspice.CORNERS)}")
     if len(slews) < 3 or len(loads) < 3:

@@ -6,19 +6,21 @@
   in report_power.
 - compare_liberty(committed, fresh): every figure of every table (and every other number)
   within 1 % or, for time figures, 0.5 ps, whichever is larger; every other attribute equal.
-- resim_arc(lib, netlist, corner): one slew/load point of the timing tables re-simulated on
-  `netlist` (e.g. the extracted one) lies within 5 % or 2 ps (the larger) of the table.
+  fresh_compare(committed, cell, netlist, corner) characterises one cell afresh and compares
+  the library with that cell's group only (the other cells have their own checks).
+- resim_arc(lib, cell, netlist, corner): one slew/load point of the cell's timing tables
+  re-simulated on `netlist` (e.g. the extracted one) lies within 5 % or 2 ps (the larger).
+Cells are entries of the cell table (coral.cells): there is no default cell.
 
 CLI:  python -m coral.signoff.libcheck sta LIB
       python -m coral.signoff.libcheck compare COMMITTED FRESH
-      python -m coral.signoff.libcheck fresh COMMITTED --netlist N --corner typ --run-dir D [--width CELL=UM]
-      python -m coral.signoff.libcheck resim LIB --netlist N --corner typ --run-dir D [--slew-index I --load-index J]
+      python -m coral.signoff.libcheck fresh COMMITTED --cell C --netlist N --corner typ --run-dir D [--width CELL=UM]
+      python -m coral.signoff.libcheck resim LIB --cell C --netlist N --corner typ --run-dir D [--slew-index I --load-index J]
 Exit status 1 when a problem is found.
 """
 import argparse
 import re
 import subprocess
-import sys
 import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -133,7 +135,9 @@ def _close(ref, got, rel, abs_tol):
     return abs(got - ref) <= max(rel * abs(ref), abs_tol)
 
 
-def _compare_group(a, b, path, rel, abs_ns, out, time_group=False):
+def _compare_group(a, b, path, rel, abs_ns, out, time_group=False, keep=None):
+    """Compare two groups into `out`; `keep(group)` (top level only) drops the groups it
+    returns False for from both sides."""
     names = list(dict.fromkeys([x.name for x in a.attributes] + [x.name for x in b.attributes]))
     for name in names:
         va, vb = a.get_attributes(name), b.get_attributes(name)
@@ -159,9 +163,11 @@ def _compare_group(a, b, path, rel, abs_ns, out, time_group=False):
                                    f"(limit {rel:.0%}" + (f" or {tol * 1000:g} ps)" if tol else ")"))
             elif str(x) != str(y):
                 out.append(f"{where}: committed {x}, fresh {y}")
-    ga = {_group_key(g): g for g in a.groups}
-    gb = {_group_key(g): g for g in b.groups}
-    if len(ga) != len(a.groups) or len(gb) != len(b.groups):
+    groups_a = [g for g in a.groups if keep is None or keep(g)]
+    groups_b = [g for g in b.groups if keep is None or keep(g)]
+    ga = {_group_key(g): g for g in groups_a}
+    gb = {_group_key(g): g for g in groups_b}
+    if len(ga) != len(groups_a) or len(gb) != len(groups_b):
         out.append(f"{path}: groups that cannot be told apart (same name, arguments, related pins, when)")
     for key in dict.fromkeys(list(ga) + list(gb)):
         if key not in gb:
@@ -173,21 +179,29 @@ def _compare_group(a, b, path, rel, abs_ns, out, time_group=False):
             _compare_group(ga[key], gb[key], f"{path}.{key}", rel, abs_ns, out, is_time)
 
 
-def compare_liberty(committed, fresh, rel=COMPARE_REL, abs_ns=COMPARE_ABS_NS):
+def compare_liberty(committed, fresh, rel=COMPARE_REL, abs_ns=COMPARE_ABS_NS, only_cells=None):
     """Mismatches between two Liberty files (paths), as readable strings; [] = equal within
-    `rel` (any number) or `abs_ns` (time tables, ns), whichever is larger."""
+    `rel` (any number) or `abs_ns` (time tables, ns), whichever is larger.  `only_cells`: compare
+    only these cell groups (with every library attribute and template)."""
     a, b = _parse(committed), _parse(fresh)
     out = []
-    _compare_group(a, b, "library", rel, abs_ns, out)
+    keep = None
+    if only_cells is not None:
+        names = set(only_cells)
+        keep = lambda g: g.group_name != "cell" or _unquote(g.args[0]) in names  # noqa: E731
+    _compare_group(a, b, "library", rel, abs_ns, out, keep=keep)
     return out
 
 
-def fresh_compare(committed, netlist, corner, run_dir, widths=None, gds_dir="build/gds", workers=None):
-    """Characterise afresh into run_dir and compare with `committed`; returns mismatches."""
+def fresh_compare(committed, cell, netlist, corner, run_dir, widths=None, gds_dir="build/gds", workers=None):
+    """Characterise `cell` afresh on `netlist` into run_dir and compare its group (and the
+    library's attributes) with `committed`; returns mismatches."""
+    from coral import cells
     from coral.views import liberty as libview
-    fresh = libview.build(corner, netlist, run_dir, out=Path(run_dir) / "fresh.lib", widths=widths,
-                          gds_dir=gds_dir, workers=workers)
-    return compare_liberty(committed, fresh)
+    name = cells.get(cell).name if isinstance(cell, str) else cell.name
+    fresh = libview.build(corner, {name: netlist}, run_dir, out=Path(run_dir) / "fresh.lib", widths=widths,
+                          gds_dir=gds_dir, workers=workers, only=[name])
+    return compare_liberty(committed, fresh, only_cells=[name])
 
 
 # --- (c) one arc re-simulated ---------------------------------------------------------
@@ -222,16 +236,19 @@ def _timing_tables(lib, cell_name, out_pin, in_pin):
     return tables
 
 
-def resim_arc(lib_path, netlist, corner, run_dir, cell="coral_ls_up_xc_x1", slew_index=None,
+def resim_arc(lib_path, cell, netlist, corner, run_dir, slew_index=None,
               load_index=None, rel=RESIM_REL, abs_ns=RESIM_ABS_NS) -> ArcCheck:
-    """Re-simulate one table point (default: the middle slew and load) on `netlist`."""
-    from coral.char.cells import ShifterSpec, spec_for
+    """Re-simulate one table point (default: the middle slew and load) of `cell` (a name or
+    entry of the cell table) on `netlist`."""
+    from coral import cells
     from coral.sim.netlist import load_subckt
     from coral.char.run import simulate_point
     from coral.sim import ngspice
-    spec = spec_for(cell)
-    if not isinstance(spec, ShifterSpec):
-        raise LibCheckError(f"{cell} has no timing arc")
+    spec = cells.get(cell) if isinstance(cell, str) else cell
+    cell = spec.name
+    if corner not in spec.corners:
+        raise LibCheckError(f"{cell} has no timing arc at {corner} (the cell table characterises it at "
+                            f"{list(spec.corners) or 'no corner'})")
     if corner not in ngspice.CORNERS:
         raise LibCheckError(f"corner {corner!r}; known: {', '.join(ngspice.CORNERS)}")
     crn = ngspice.CORNERS[corner]
@@ -268,7 +285,7 @@ def resim_arc(lib_path, netlist, corner, run_dir, cell="coral_ls_up_xc_x1", slew
 
 # --- a planted fault, for the tests -------------------------------------------------
 
-def halve_table_value(src, dst, cell="coral_ls_up_xc_x1", table="cell_rise", slew_index=1, load_index=1):
+def halve_table_value(src, dst, cell, table="cell_rise", slew_index=1, load_index=1):
     """Copy Liberty `src` to `dst` with one figure of one timing table halved (CI's
     "Liberty delay halved" fault).  Returns (old, new) value."""
     lines = Path(src).read_text().splitlines(keepends=True)
@@ -319,12 +336,12 @@ def main(argv=None):
         p.add_argument("--netlist", required=True)
         p.add_argument("--corner", required=True)
         p.add_argument("--run-dir", required=True)
+        p.add_argument("--cell", required=True, help="a characterised cell of the cell table")
         if name == "fresh":
             p.add_argument("--width", action="append", type=_width_arg, default=[])
             p.add_argument("--gds-dir", default="build/gds")
             p.add_argument("--workers", type=int)
         else:
-            p.add_argument("--cell", default="coral_ls_up_xc_x1")
             p.add_argument("--slew-index", type=int)
             p.add_argument("--load-index", type=int)
     args = ap.parse_args(argv)
@@ -333,10 +350,10 @@ def main(argv=None):
     if args.cmd == "compare":
         return _report(f"{args.committed} vs {args.fresh}", compare_liberty(args.committed, args.fresh))
     if args.cmd == "fresh":
-        problems = fresh_compare(args.lib, args.netlist, args.corner, args.run_dir, dict(args.width),
+        problems = fresh_compare(args.lib, args.cell, args.netlist, args.corner, args.run_dir, dict(args.width),
                                  args.gds_dir, args.workers)
         return _report(f"{args.lib} vs fresh characterisation of {args.netlist}", problems)
-    check = resim_arc(args.lib, args.netlist, args.corner, args.run_dir, args.cell,
+    check = resim_arc(args.lib, args.cell, args.netlist, args.corner, args.run_dir,
                       args.slew_index, args.load_index)
     for name in check.table:
         print(f"  {name}: table {check.table[name]:.5g} ns, simulated {check.simulated[name]:.5g} ns")

@@ -1,25 +1,24 @@
 """Write the coral Liberty libraries (one per corner) from coral.char results.
 
+Every cell of the cell table (coral.cells) is written, in name order: a cell characterised at
+the library's corner with its tables, every other cell physical only (area, pg_pins).
 Units in the header: ns, pF, V, uA, kohm, pW leakage; internal power tables hold energy per
 transition in pJ (V x pF).  Internal energy excludes the load's C*V^2 on an output rise
 (the tool adds it as switching power) and the static leakage over the window, and is given
 per rail (`related_pg_pin`) because both VDD and VDDH draw current on each arc.
 The written file is re-read with liberty-parser; OpenSTA is checked by coral.signoff.libcheck.
 
-CLI: python -m coral.views.liberty --corner typ --netlist cdl/coral_ls_up_xc_x1.cdl --run-dir D
-     [--char FILE.json] [--width CELL=um ...] [--gds-dir build/gds] [--out FILE]
+CLI: python -m coral.views.liberty --corner typ --netlist CELL=SPICE [--netlist ...] --run-dir D
+     [--char CELL=FILE.json ...] [--width CELL=um ...] [--gds-dir build/gds] [--out FILE]
 """
 import argparse
-import sys
 from pathlib import Path
 
-from coral import tech
-from coral.char.cells import CELLS, PG_TYPES, PhysicalSpec, ShifterSpec, spec_for
+from coral import cells, tech
+from coral.cells.table import PG_TYPES
 from coral.char.result import DELAY_PCT, SLEW_HIGH_PCT, SLEW_LOW_PCT, TIMING_TABLES, CellChar
 from coral.sim import ngspice
 
-SHIFTER = "coral_ls_up_xc_x1"
-TAP = "coral_tap_dh"
 PR_BOUNDARY = tech.LAYERS["prBoundary"]
 
 
@@ -114,15 +113,20 @@ def _pg_pins(lines, pins):
                   "    }"]
 
 
-def _shifter_cell(spec: ShifterSpec, char: CellChar, area):
+def _characterised_cell(spec: cells.Cell, char: CellChar, area):
+    """A one-input one-output cell with its tables (coral.char measures that shape only)."""
+    if len(spec.inputs) != 1 or len(spec.outputs) != 1:
+        raise LibertyError(f"{spec.name}: Liberty tables are written for one input and one output, "
+                           f"the table gives pins {[p.name for p in spec.pins]}")
     size = f"{len(char.slews)}x{len(char.loads)}"
     lines = [f"  cell ({spec.name}) {{",
-             f"    area : {_num(area)};",
-             "    is_level_shifter : true;",
-             f"    level_shifter_type : {spec.kind};",
-             f"    input_voltage_range ({_num(spec.in_range[0])}, {_num(spec.in_range[1])});",
-             f"    output_voltage_range ({_num(spec.out_range[0])}, {_num(spec.out_range[1])});",
-             f"    cell_leakage_power : {_num(char.cell_leakage())};"]
+             f"    area : {_num(area)};"]
+    if spec.is_shifter:
+        lines += ["    is_level_shifter : true;",
+                  f"    level_shifter_type : {spec.kind};",
+                  f"    input_voltage_range ({_num(spec.in_range[0])}, {_num(spec.in_range[1])});",
+                  f"    output_voltage_range ({_num(spec.out_range[0])}, {_num(spec.out_range[1])});"]
+    lines.append(f"    cell_leakage_power : {_num(char.cell_leakage())};")
     _pg_pins(lines, spec.pg_pins)
     for when, per_rail in char.leakage.items():
         for rail, value in per_rail.items():
@@ -135,8 +139,8 @@ def _shifter_cell(spec: ShifterSpec, char: CellChar, area):
               "      direction : input;",
               f"      related_power_pin : {spec.in_rail};",
               f"      related_ground_pin : {spec.ground};",
-              "      level_shifter_data_pin : true;",
-              f"      input_signal_level : {spec.in_rail};",
+              *(["      level_shifter_data_pin : true;",
+                 f"      input_signal_level : {spec.in_rail};"] if spec.is_shifter else []),
               f"      capacitance : {_num(char.capacitance)};",
               f"      rise_capacitance : {_num(char.rise_capacitance)};",
               f"      fall_capacitance : {_num(char.fall_capacitance)};",
@@ -144,7 +148,7 @@ def _shifter_cell(spec: ShifterSpec, char: CellChar, area):
               "    }",
               f"    pin ({spec.out}) {{",
               "      direction : output;",
-              f"      function : \"{'!' if spec.inverting else ''}{spec.inp}\";",
+              f"      function : \"{dict(spec.function)[spec.out]}\";",
               f"      related_power_pin : {spec.out_rail};",
               f"      related_ground_pin : {spec.ground};",
               f"      power_down_function : \"!{spec.in_rail} + !{spec.out_rail} + {spec.ground}\";",
@@ -167,7 +171,7 @@ def _shifter_cell(spec: ShifterSpec, char: CellChar, area):
     return lines
 
 
-def _physical_cell(spec: PhysicalSpec, area):
+def _physical_cell(spec: cells.Cell, area):
     lines = [f"  cell ({spec.name}) {{",
              f"    area : {_num(area)};",
              "    dont_touch : true;",
@@ -179,8 +183,9 @@ def _physical_cell(spec: PhysicalSpec, area):
 
 
 def liberty_text(corner, chars, areas):
-    """The whole library: `chars` holds a CellChar per characterised cell (at `corner`),
-    `areas` maps every cell to write (characterised or physical-only) to um2."""
+    """The whole library: `chars` holds a CellChar per cell characterised at `corner`,
+    `areas` maps every cell to write to um2 (written in name order, each as its table entry
+    says: with tables when characterised at `corner`, else physical only)."""
     crn = ngspice.CORNERS[corner]
     for c in chars:
         if c.corner != corner:
@@ -224,14 +229,17 @@ def liberty_text(corner, chars, areas):
              "  }",
              f"  default_operating_conditions : {crn.name};"]
     lines += _templates(chars)
-    for cell, area in areas.items():
-        spec = spec_for(cell)
-        if isinstance(spec, ShifterSpec):
+    for cell in sorted(areas):
+        spec = cells.get(cell)
+        if corner in spec.corners:
             if cell not in by_cell:
-                raise LibertyError(f"no characterisation for {cell}")
-            lines += _shifter_cell(spec, by_cell[cell], area)
+                raise LibertyError(f"no characterisation of {cell} at {corner}")
+            lines += _characterised_cell(spec, by_cell[cell], areas[cell])
         else:
-            lines += _physical_cell(spec, area)
+            lines += _physical_cell(spec, areas[cell])
+    extra = sorted(set(by_cell) - set(areas))
+    if extra:
+        raise LibertyError(f"characterisations of {extra} given, but no area (cell not written)")
     lines.append("}")
     return "\n".join(lines) + "\n"
 
@@ -256,34 +264,65 @@ def write_liberty(path, corner, chars, areas):
     return path
 
 
-def build(corner, netlist, run_dir, out=None, char_json=None, widths=None, gds_dir="build/gds",
-          workers=None):
-    """Characterise the shifter (or load `char_json`) and write the corner's library with
-    the shifter and the tap.  Returns the written path."""
+def build(corner, netlists, run_dir, out=None, char_jsons=None, widths=None, gds_dir="build/gds",
+          workers=None, only=None):
+    """Write the corner's library: every cell of the table (or the cells in `only`), each
+    cell characterised at `corner` simulated on its netlist (`netlists`: cell -> CDL/SPICE)
+    or loaded from `char_jsons` (cell -> coral.char JSON).  Returns the written path."""
     from coral.char.run import characterise
-    widths = widths or {}
-    if char_json:
-        char = CellChar.load(char_json)
-    else:
-        char = characterise(SHIFTER, netlist, corner, run_dir, workers=workers)
-        char.save(Path(run_dir) / f"{SHIFTER}_{corner}.json")
-    areas = {cell: cell_area(cell, gds_dir, widths.get(cell)) for cell in CELLS}
-    return write_liberty(out or library_path(corner), corner, [char], areas)
+    netlists, char_jsons, widths = dict(netlists or {}), dict(char_jsons or {}), widths or {}
+    names = cells.names() if only is None else [cells.get(n).name for n in only]
+    given = sorted(set(netlists) | set(char_jsons))
+    for cell in given:
+        if corner not in cells.get(cell).corners:
+            raise LibertyError(f"{cell} is not characterised at {corner} in the cell table; cells that are: "
+                               f"{', '.join(cells.characterised(corner)) or 'none'}")
+    chars = []
+    for cell in (n for n in names if corner in cells.get(n).corners):
+        if cell in char_jsons:
+            chars.append(CellChar.load(char_jsons[cell]))
+        elif cell in netlists:
+            char = characterise(cell, netlists[cell], corner, Path(run_dir) / cell, workers=workers)
+            char.save(Path(run_dir) / f"{cell}_{corner}.json")
+            chars.append(char)
+        else:
+            raise LibertyError(f"{cell} is characterised at {corner}: give --netlist {cell}=FILE "
+                               f"(or --char {cell}=FILE.json)")
+    areas = {cell: cell_area(cell, gds_dir, widths.get(cell)) for cell in names}
+    return write_liberty(out or library_path(corner), corner, chars, areas)
+
+
+def _cell_value(text, what):
+    cell, _, value = text.partition("=")
+    try:
+        cells.get(cell)
+    except KeyError as err:
+        raise argparse.ArgumentTypeError(err.args[0]) from None
+    if not value:
+        raise argparse.ArgumentTypeError(f"want CELL={what}, got {text!r}")
+    return cell, value
 
 
 def _width_arg(text):
-    cell, _, um = text.partition("=")
-    if cell not in CELLS or not um:
-        raise argparse.ArgumentTypeError(f"--width wants CELL=UM with CELL in {list(CELLS)}, got {text!r}")
-    return cell, float(um)
+    cell, um = _cell_value(text, "UM")
+    try:
+        return cell, float(um)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"width {um!r} of {cell} is not a number") from None
+
+
+def _file_arg(text):
+    return _cell_value(text, "FILE")
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m coral.views.liberty", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--corner", required=True, choices=sorted(ngspice.CORNERS))
-    ap.add_argument("--netlist", help="CDL/SPICE of the shifter (not needed with --char)")
-    ap.add_argument("--char", help="reuse a coral.char JSON instead of simulating")
+    ap.add_argument("--netlist", action="append", type=_file_arg, default=[],
+                    help="CELL=FILE: CDL/SPICE of a cell characterised at this corner")
+    ap.add_argument("--char", action="append", type=_file_arg, default=[],
+                    help="CELL=FILE.json: reuse a coral.char result instead of simulating")
     ap.add_argument("--run-dir", default="run/char")
     ap.add_argument("--out", help="default views/<library>.lib")
     ap.add_argument("--width", action="append", type=_width_arg, default=[],
@@ -291,9 +330,7 @@ def main(argv=None):
     ap.add_argument("--gds-dir", default="build/gds")
     ap.add_argument("--workers", type=int)
     args = ap.parse_args(argv)
-    if not args.char and not args.netlist:
-        ap.error("give --netlist (to characterise) or --char (results of python -m coral.char)")
-    path = build(args.corner, args.netlist, args.run_dir, args.out, args.char, dict(args.width),
+    path = build(args.corner, dict(args.netlist), args.run_dir, args.out, dict(args.char), dict(args.width),
                  args.gds_dir, args.workers)
     print(f"[liberty] wrote {path}")
     return 0
