@@ -1,12 +1,16 @@
 """Simulation bench for one coral level-shifter cell at one corner.
 
-The cell netlist is either a hand-written CDL (pre-layout; `M` device lines become kit
-subcircuit calls) or a Magic-extracted spice file.  The bench connects it by pin NAME,
-because Magic, kpex and CDL order the ports differently.
+The cell is an entry of the cell table (coral.cells): its input and output pins, the rail
+each swings on and its supply pins come from there.  The cell netlist is either a
+hand-written CDL (pre-layout; `M` device lines become kit subcircuit calls) or a
+Magic-extracted spice file.  The bench connects it by pin NAME, because Magic, kpex and CDL
+order the ports differently.  Another circuit with the same pins (the kit's LevelUp, renamed
+by coral.sim.kitref) is measured on the bench of a table cell with `subckt=`.
 
-measure(...)      delays, output transitions, static VDDH current, average supply power
-vectors(...)      a fixed pseudo-random A sequence through ngspice -> sampled X bits
-verilog_vectors() the same sequence through a Verilog model in Icarus -> sampled X bits
+measure(...)      delays, output transitions, static current of the output rail, average supply power
+vectors(...)      a fixed pseudo-random input sequence through ngspice -> sampled output bits
+verilog_vectors() the same sequence through a Verilog model in Icarus -> sampled output bits
+Bench nodes: input a, output x, each supply its own name in lower case, the ground 0.
 """
 import argparse
 import random
@@ -15,12 +19,12 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from coral import kit
+from coral import cells, kit
+from coral.cells.table import GROUND
 from coral.sim import ngspice
 from coral.sim.ngspice import CORNERS, Corner
 from coral.sim.netlist import NetlistError, load_subckt
 
-PINS = ("A", "X", "VDD", "VDDH", "VSS")
 SUBSTRATE_PORTS = ("VSUBS", "SUB", "SUB!")   # Magic may bring the substrate out: it is VSS
 LOAD_F = 5e-15
 PERIOD_S = 10e-9        # 100 MHz pulse train; also one vector period
@@ -34,6 +38,25 @@ class BenchError(RuntimeError):
     pass
 
 
+def entry(cell) -> cells.Cell:
+    """The table entry of `cell` (a name or an entry); the bench drives one input and
+    samples one output."""
+    c = cells.get(cell) if isinstance(cell, str) else cell
+    if len(c.inputs) != 1 or len(c.outputs) != 1:
+        raise BenchError(f"cell {c.name}: the bench drives one input and samples one output; the table "
+                         f"gives pins {[p.name for p in c.pins] or 'none'} (kind {c.kind})")
+    return c
+
+
+def _node(supply: str) -> str:
+    return "0" if supply == GROUND else supply.lower()
+
+
+def _volts(c: cells.Cell, corner: Corner) -> dict:
+    """Supply -> volts at this corner (VDD the core supply, VDDH the 3.3 V one)."""
+    return {"VDD": corner.vdd, "VDDH": corner.vddh, c.ground: 0.0}
+
+
 # --- netlist handling -----------------------------------------------------------------------
 def cell_subckt(cell: str, netlist: Path) -> tuple[str, list[str]]:
     """The ngspice text of subckt `cell` in `netlist` (CDL M-lines become kit subckt calls)
@@ -45,9 +68,12 @@ def cell_subckt(cell: str, netlist: Path) -> tuple[str, list[str]]:
     return sub.text, list(sub.ports)
 
 
-def instance_line(cell: str, ports: list[str]) -> str:
-    """X line connecting the cell's ports by name to the bench nets a x vdd vddh 0."""
-    nets = {"A": "a", "X": "x", "VDD": "vdd", "VDDH": "vddh", "VSS": "0"}
+def instance_line(cell, ports: list[str], subckt: str | None = None) -> str:
+    """X line connecting the ports of `subckt` (default: the cell's own) by name to the
+    bench nets of the cell's pins: input a, output x, supplies by name, ground 0."""
+    c = entry(cell)
+    nets = {c.inp.upper(): "a", c.out.upper(): "x"}
+    nets.update({s.upper(): _node(s) for s in c.pg_pins})
     conn = []
     for p in ports:
         up = p.upper()
@@ -56,22 +82,28 @@ def instance_line(cell: str, ports: list[str]) -> str:
         elif up in SUBSTRATE_PORTS:
             conn.append("0")
         else:
-            raise BenchError(f"cell {cell} port {p!r} is not one of {PINS} (or a substrate port)")
-    missing = set(PINS) - {p.upper() for p in ports}
+            raise BenchError(f"{subckt or c.name} port {p!r} is not a pin of {c.name} {sorted(nets)} "
+                             f"(or a substrate port)")
+    missing = set(nets) - {p.upper() for p in ports}
     if missing:
-        raise BenchError(f"cell {cell} lacks pins {sorted(missing)}; ports are {ports}")
-    return f"Xdut {' '.join(conn)} {cell}\nCload x 0 {LOAD_F}\n"
+        raise BenchError(f"{subckt or c.name} lacks pins {sorted(missing)} of {c.name}; ports are {ports}")
+    return f"Xdut {' '.join(conn)} {subckt or c.name}\nCload x 0 {LOAD_F}\n"
 
 
-def _deck(title: str, cell: str, netlist: Path, corner: Corner, source_a: str, analysis: str) -> str:
-    text, ports = cell_subckt(cell, netlist)
+def _deck(title: str, cell, netlist: Path, corner: Corner, source_a: str, analysis: str,
+          subckt: str | None = None) -> str:
+    c = entry(cell)
+    name = subckt or c.name
+    text, ports = cell_subckt(name, netlist)
     body = re.sub(r"^\s*\.end\s*$", "", text, flags=re.I | re.M)   # the bench adds its own .end
-    return (f"* {title}: {cell} at {corner.name}\n"
+    volts = _volts(c, corner)
+    supplies = [s for s in c.pg_pins if s != c.ground]
+    return (f"* {title}: {name} at {corner.name}\n"
             + ngspice.model_lines(corner)
-            + f".param vdd={corner.vdd} vddh={corner.vddh}\n"
+            + ".param " + " ".join(f"{s.lower()}={volts[s]}" for s in supplies) + "\n"
             + body + "\n"
-            + instance_line(cell, ports)
-            + "Vvdd vdd 0 {vdd}\nVvddh vddh 0 {vddh}\n"
+            + instance_line(c, ports, subckt)
+            + "".join(f"V{s.lower()} {s.lower()} 0 {{{s.lower()}}}\n" for s in supplies)
             + source_a + analysis + ".end\n")
 
 
@@ -82,51 +114,58 @@ def _corner(name: str) -> Corner:
 
 
 # --- measurements ----------------------------------------------------------------------------
-def _pulse_deck(cell, netlist, corner):
+def _pulse_deck(cell, netlist, corner, subckt=None):
+    c = entry(cell)
+    vin, vout = c.in_rail.lower(), c.out_rail.lower()
     p, e = PERIOD_S, EDGE_S
-    src = f"Va a 0 PULSE(0 {{vdd}} {p / 2} {e} {e} {p / 2 - e} {p})\n"
+    src = f"Va a 0 PULSE(0 {{{vin}}} {p / 2} {e} {e} {p / 2 - e} {p})\n"
     # periods 2 and 3 are measured: the first settles the latch from its initial state
     meas = f""".tran 2p {4 * p}
-.meas tran tplh TRIG v(a) VAL='vdd/2' RISE=2 TARG v(x) VAL='vddh/2' RISE=2
-.meas tran tphl TRIG v(a) VAL='vdd/2' FALL=2 TARG v(x) VAL='vddh/2' FALL=2
-.meas tran trise TRIG v(x) VAL='0.1*vddh' RISE=2 TARG v(x) VAL='0.9*vddh' RISE=2
-.meas tran tfall TRIG v(x) VAL='0.9*vddh' FALL=2 TARG v(x) VAL='0.1*vddh' FALL=2
-.meas tran ivdd AVG i(Vvdd) FROM={p} TO={3 * p}
-.meas tran ivddh AVG i(Vvddh) FROM={p} TO={3 * p}
-"""
-    return _deck("pulse train", cell, netlist, corner, src, meas)
+.meas tran tplh TRIG v(a) VAL='{vin}/2' RISE=2 TARG v(x) VAL='{vout}/2' RISE=2
+.meas tran tphl TRIG v(a) VAL='{vin}/2' FALL=2 TARG v(x) VAL='{vout}/2' FALL=2
+.meas tran trise TRIG v(x) VAL='0.1*{vout}' RISE=2 TARG v(x) VAL='0.9*{vout}' RISE=2
+.meas tran tfall TRIG v(x) VAL='0.9*{vout}' FALL=2 TARG v(x) VAL='0.1*{vout}' FALL=2
+""" + "".join(f".meas tran i{s} AVG i(V{s}) FROM={p} TO={3 * p}\n" for s in (vin, vout))
+    return _deck("pulse train", c, netlist, corner, src, meas, subckt)
 
 
-def _static_deck(cell, netlist, corner):
+def _static_deck(cell, netlist, corner, subckt=None):
     # .op per input level: a DC sweep would carry the latch state from point to point
-    return _deck("static", cell, netlist, corner, "Va a 0 {vdd}\n", f"""
+    c = entry(cell)
+    vin, vout = c.in_rail.lower(), c.out_rail.lower()
+    return _deck("static", c, netlist, corner, f"Va a 0 {{{vin}}}\n", f"""
 .control
 set num_threads=1
 alter Va dc=0
 op
-let ilo = i(Vvddh)
+let ilo = i(V{vout})
 print ilo
-alter Va dc={corner.vdd}
+alter Va dc={_volts(c, corner)[c.in_rail]}
 op
-let ihi = i(Vvddh)
+let ihi = i(V{vout})
 print ihi
 .endc
-""")
+""", subckt)
 
 
-def measure(cell: str, netlist: Path, corner: str, run_dir: Path) -> dict:
-    """Delays and transitions (s), static VDDH current (A, into the cell) with A low / high,
-    average VDD and VDDH power (W) under a 100 MHz pulse train, 5 fF load."""
-    c = _corner(corner)
+def measure(cell, netlist: Path, corner: str, run_dir: Path, subckt: str | None = None) -> dict:
+    """Delays and transitions (s), static current (A, into the cell) of the output rail with
+    the input low / high (keys i_vddh_a_low / _high), average power (W) of the input and output
+    rails (p_vdd / p_vddh) under a 100 MHz pulse train, 5 fF load.  `subckt`: measure that
+    subcircuit of `netlist` (same pins) on this cell's bench."""
+    c = entry(cell)
+    crn = _corner(corner)
+    volts = _volts(c, crn)
     run_dir = Path(run_dir)
     with ThreadPoolExecutor(2) as pool:     # one ngspice (one thread) per deck
-        pulse = pool.submit(ngspice.run, _pulse_deck(cell, netlist, c), run_dir / "pulse", "pulse")
-        static = pool.submit(_run_static, _static_deck(cell, netlist, c), run_dir / "static")
+        pulse = pool.submit(ngspice.run, _pulse_deck(c, netlist, crn, subckt), run_dir / "pulse", "pulse")
+        static = pool.submit(_run_static, _static_deck(c, netlist, crn, subckt), run_dir / "static")
         m, (ilo, ihi) = pulse.result(), static.result()
     return {"corner": corner, "tplh": m["tplh"], "tphl": m["tphl"],
             "trise": m["trise"], "tfall": m["tfall"],
             "i_vddh_a_low": ilo, "i_vddh_a_high": ihi,
-            "p_vdd": -m["ivdd"] * c.vdd, "p_vddh": -m["ivddh"] * c.vddh}
+            "p_vdd": -m[f"i{c.in_rail.lower()}"] * volts[c.in_rail],
+            "p_vddh": -m[f"i{c.out_rail.lower()}"] * volts[c.out_rail]}
 
 
 def _run_static(deck, run_dir):
@@ -150,15 +189,17 @@ def vector_sequence(n: int = N_VECTORS, seed: int = SEED) -> list[int]:
     return [0, 1, 0] + [rng.randint(0, 1) for _ in range(n - 3)]
 
 
-def vectors(cell: str, netlist: Path, corner: str, run_dir: Path, seq=None) -> list:
-    """Apply `seq` (one A value per 10 ns), sample X 0.5 ns before each period ends.
-    Returns 0/1 per vector, or 'x' when X sits between 10 % and 90 % of VDDH."""
+def vectors(cell, netlist: Path, corner: str, run_dir: Path, seq=None) -> list:
+    """Apply `seq` (one input value per 10 ns), sample the output 0.5 ns before each period
+    ends.  Returns 0/1 per vector, or 'x' when it sits between 10 % and 90 % of its rail."""
+    cell = entry(cell)
     c = _corner(corner)
+    v_in, v_out = _volts(cell, c)[cell.in_rail], _volts(cell, c)[cell.out_rail]
     seq = vector_sequence() if seq is None else seq
     pts, level = ["0 0"], 0
     for k, v in enumerate(seq):
         t = k * PERIOD_S
-        pts += [f"{t} {level * c.vdd}", f"{t + EDGE_S} {v * c.vdd}"]
+        pts += [f"{t} {level * v_in}", f"{t + EDGE_S} {v * v_in}"]
         level = v
     src = f"Va a 0 PWL({' '.join(pts[1:])})\n"
     meas = f".tran 5p {len(seq) * PERIOD_S}\n" + "".join(
@@ -167,14 +208,15 @@ def vectors(cell: str, netlist: Path, corner: str, run_dir: Path, seq=None) -> l
     m = ngspice.run(_deck("vectors", cell, netlist, c, src, meas), Path(run_dir) / "vectors", "vectors")
     bits = []
     for k in range(len(seq)):
-        v = m[f"x{k}"] / c.vddh
+        v = m[f"x{k}"] / v_out
         bits.append(1 if v > 0.9 else 0 if v < 0.1 else "x")
     return bits
 
 
-def verilog_vectors(cell: str, model: Path, run_dir: Path, seq=None) -> list:
-    """The same sequence through the Verilog model `model` in Icarus; X sampled at the same
-    times. Returns 0/1 per vector, or 'x' for x/z."""
+def verilog_vectors(cell, model: Path, run_dir: Path, seq=None) -> list:
+    """The same sequence through the Verilog model `model` in Icarus; the output sampled at
+    the same times. Returns 0/1 per vector, or 'x' for x/z."""
+    cell = entry(cell)
     model = Path(model)
     if not model.is_file():
         raise BenchError(f"Verilog model {model} does not exist")
@@ -187,7 +229,7 @@ def verilog_vectors(cell: str, model: Path, run_dir: Path, seq=None) -> list:
     (run_dir / "tb.v").write_text(f"""`timescale 1ns/1ps
 module tb;
   reg a; wire x;
-  {cell} dut (.A(a), .X(x));
+  {cell.name} dut (.{cell.inp}(a), .{cell.out}(x));
   initial begin
 {steps}    $finish;
   end
@@ -218,7 +260,7 @@ def table(r: dict) -> str:
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("cell")
+    ap.add_argument("cell", help=f"a characterised cell of the table: {', '.join(cells.characterised())}")
     ap.add_argument("netlist", type=Path)
     ap.add_argument("--corner", choices=sorted(CORNERS), default="typ")
     ap.add_argument("--run-dir", type=Path, required=True)
@@ -234,4 +276,5 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    from coral.cli import run
+    run(main)
