@@ -3,11 +3,13 @@
 # Floorplan (bottom to top): KIT_ROWS rows of kit stdcells (1.2 V counter), then one
 # double-height band, tap | ls0 | tap | ls1 | tap | ls2 | tap | ls3 | tap, exactly as wide as
 # the core so the band is packed and needs no double-height filler.  The 3.3 V outputs leave
-# through the top edge, right above the shifters' X pins.
+# through the top edge, right above the shifters' output pins.
 #
 # Inputs (environment, set by block/run.py): BLOCK_OUT TECH_LEF KIT_LEF CORAL_LEF KIT_LIB
-# CORAL_LIB NETLIST SDC KIT_CDL CORAL_CDLS THREADS SEED KIT_ROWS, and from coral/tech.py
-# TEMPLATE: RAIL_W (Metal1 rails), VDDH_Y / VDDH_W (the VDDH Metal3 track in the cell).
+# CORAL_LIB NETLIST SDC KIT_CDL CORAL_CDLS THREADS SEED KIT_ROWS; from the cell table:
+# LS_INSTS (the shifter instances of the netlist, ls0 ..), LS_OUT_PINS (the output pin of
+# each), TAP_MASTER; and from coral/tech.py TEMPLATE: RAIL_W (Metal1 rails), VDDH_Y /
+# VDDH_W (the VDDH Metal3 track in the cell).
 # STOP_AFTER=pdn writes pdn.def after the power grid and stops (iteration aid).
 # Every check that misses ends the script with an error (exit code 1).
 
@@ -46,11 +48,21 @@ set block [ord::get_db_block]
 set dbu   [$block getDefUnits]
 proc um {x} { return [expr {int(round($x * $::dbu))}] }
 
-set ls_master  [$db findMaster coral_ls_up_xc_x1]
-set tap_master [$db findMaster coral_tap_dh]
+set tap_master [$db findMaster $::env(TAP_MASTER)]
+if {$tap_master eq "NULL"} { fail "no master $::env(TAP_MASTER) in the LEF" }
+set ls_insts $::env(LS_INSTS)
+set ls_outs  $::env(LS_OUT_PINS)
+if {[llength $ls_insts] != [llength $ls_outs]} { fail "LS_INSTS and LS_OUT_PINS differ in length" }
+set masters  [list $tap_master]
+foreach name $ls_insts {
+    set inst [$block findInst $name]
+    if {$inst eq "NULL"} { fail "no shifter instance $name in the netlist" }
+    dict set ls_master $name [$inst getMaster]
+    lappend masters [$inst getMaster]
+}
 set kit_site   [[$db findMaster sg13g2_inv_1] getSite]
-set dh_site    [$ls_master getSite]
-foreach m [list $ls_master $tap_master] {
+set dh_site    [$tap_master getSite]
+foreach m $masters {
     if {[[$m getSite] getName] ne "coral_dh_site"} { fail "[$m getName] site is not coral_dh_site" }
 }
 set row_h [expr {[$kit_site getHeight] / double($dbu)}]
@@ -59,10 +71,14 @@ set dh_h  [expr {[$dh_site getHeight] / double($dbu)}]
 if {abs($dh_h - 2 * $row_h) > 1e-6} { fail "coral_dh_site height $dh_h is not 2 x $row_h" }
 
 # --------------------------------------------------------------------------- floorplan
-set ls_w  [expr {[$ls_master getWidth] / double($dbu)}]
 set tap_w [expr {[$tap_master getWidth] / double($dbu)}]
-set band_order {tap ls0 tap ls1 tap ls2 tap ls3 tap}
-set band_w [expr {5 * $tap_w + 4 * $ls_w}]
+set band_order {tap}
+set band_w $tap_w
+foreach name $ls_insts {
+    dict set ls_w $name [expr {[[dict get $ls_master $name] getWidth] / double($dbu)}]
+    lappend band_order $name tap
+    set band_w [expr {$band_w + [dict get $ls_w $name] + $tap_w}]
+}
 set margin_x [expr {10 * $site_w}]
 set margin_y [expr {2 * $row_h}]
 set core_x0 $margin_x
@@ -102,12 +118,12 @@ foreach slot $band_order {
         set name tap_dh$ntap
         dict set tap_x $ntap $x
         incr ntap
-        place_inst -name $name -cell coral_tap_dh -origin [list $x $band_y] -orientation R0 -status FIRM
+        place_inst -name $name -cell [$tap_master getName] -origin [list $x $band_y] -orientation R0 -status FIRM
         set w $tap_w
     } else {
         place_inst -name $slot -origin [list $x $band_y] -orientation R0 -status FIRM
         dict set ls_x $slot $x
-        set w $ls_w
+        set w [dict get $ls_w $slot]
     }
     set x [expr {$x + $w}]
 }
@@ -168,14 +184,16 @@ odb::dbRow_create $block $name $dh_site $ox $oy R0 HORIZONTAL $nsites [$dh_site 
 progress "rows: [llength [$block getRows]] ([expr {$kit_rows}] kit rows + 1 double-height band row)"
 
 # --------------------------------------------------------------------------- pins
-# 3.3 V outputs on the top edge, on a Metal2 track above each shifter's X pin.
+# 3.3 V outputs on the top edge, on a Metal2 track above each shifter's output pin.
 set m2 [[ord::get_db_tech] findLayer Metal2]
 set m2_pitch [expr {[$m2 getPitchX] / double($dbu)}]
-foreach i {0 1 2 3} {
-    set xpin [find_mterm_center $ls_master X]
-    set px [expr {[dict get $ls_x ls$i] + [lindex $xpin 0]}]
+set i 0
+foreach name $ls_insts out_pin $ls_outs {
+    set xpin [find_mterm_center [dict get $ls_master $name] $out_pin]
+    set px [expr {[dict get $ls_x $name] + [lindex $xpin 0]}]
     set px [expr {round($px / $m2_pitch) * $m2_pitch}]
     place_pin -pin_name q_hv$i -layer Metal2 -location [list $px $die_y1] -pin_size {0.28 0.8} -placed_status
+    incr i
 }
 # 1.2 V inputs on the left edge (Metal3 tracks) beside the kit rows.
 set m3 [[ord::get_db_tech] findLayer Metal3]

@@ -2,8 +2,12 @@
 
     python -m block.run [--out build/block] [--views views] [--gds-dir build/gds] [--cdl-dir cdl]
 
+The coral cells come from the cell table (coral/cells/table.py): the up-shifters (kind LH)
+take the four count bits in turn, the table's tap stands between them.
+
 Steps (each prints progress; any miss ends with exit code 1 and says why):
-  1. Yosys: block/counter_ls.v against the kit's typical Liberty; coral cells stay black boxes.
+  0. The RTL: block/counter_ls.v.in with its shifter instances -> <out>/counter_ls_rtl.v.
+  1. Yosys: that RTL against the kit's typical Liberty; coral cells stay black boxes.
   2. OpenROAD (block/flow.tcl): hybrid rows, the coral band, VDD/VSS/VDDH grid, placement,
      routing, fill; check_power_grid on VDD, VSS, VDDH; every instance's power pins;
      detailed route with zero violations; DEF, netlists, CDL (write_cdl -include_fillers).
@@ -21,13 +25,14 @@ import sys
 import time
 from pathlib import Path
 
-from coral import kit
+from coral import cells, kit
 from coral.tech import TEMPLATE
 
 REPO = Path(__file__).resolve().parents[1]
 HERE = Path(__file__).resolve().parent
 TOP = "counter_ls"
-CORAL_CELLS = ("coral_ls_up_xc_x1", "coral_tap_dh")
+BITS = 4                       # count bits: one up-shifter and one 3.3 V output (q_hv<i>) each
+SHIFTERS_MARK = "@SHIFTERS@"   # the line of the RTL template that takes the instances
 CORAL_LEF = "coral_sg13g2.lef"
 CORAL_TYP_LIB = "coral_sg13g2_typ_1p20V_3p30V_27C.lib"
 KIT_TYP_LIB = "sg13g2_stdcell_typ_1p20V_25C.lib"
@@ -40,6 +45,35 @@ def progress(msg):
 
 class BlockError(RuntimeError):
     pass
+
+
+def band_cells():
+    """(the up-shifter of each count bit, the tap): the table's up-shifters in turn."""
+    ups = cells.cells(cells.UP)
+    if not ups:
+        raise BlockError(f"the cell table has no up-shifter (kind {cells.UP}); cells: {', '.join(cells.names())}")
+    return [ups[i % len(ups)] for i in range(BITS)], cells.the_tap()
+
+
+def coral_masters() -> list:
+    """Names of the coral cells in the block (each once)."""
+    shifters, tap = band_cells()
+    return list(dict.fromkeys([c.name for c in shifters] + [tap.name]))
+
+
+def write_rtl(out: Path) -> Path:
+    """The block's RTL: the template with one shifter instance per count bit."""
+    template = (HERE / f"{TOP}.v.in").read_text()
+    lines = template.splitlines()
+    marks = [k for k, line in enumerate(lines) if line.strip() == SHIFTERS_MARK]
+    if len(marks) != 1:
+        raise BlockError(f"{HERE / f'{TOP}.v.in'}: {len(marks)} lines {SHIFTERS_MARK}, need exactly one")
+    shifters, _ = band_cells()
+    insts = [f"    {c.name} ls{i} (.{c.inp}(count[{i}]), .{c.out}(q_hv{i}));" for i, c in enumerate(shifters)]
+    lines[marks[0]:marks[0] + 1] = insts
+    rtl = out / f"{TOP}_rtl.v"
+    rtl.write_text("\n".join(lines) + "\n")
+    return rtl
 
 
 def threads() -> int:
@@ -75,7 +109,7 @@ def inputs(views: Path, gds_dir: Path, cdl_dir: Path) -> dict:
         "coral_lef": views / CORAL_LEF,
         "coral_lib": views / CORAL_TYP_LIB,
     }
-    for cell in CORAL_CELLS:
+    for cell in coral_masters():
         files[f"gds:{cell}"] = gds_dir / f"{cell}.gds"
         files[f"cdl:{cell}"] = cdl_dir / f"{cell}.cdl"
     missing = [f"{k}: {v}" for k, v in files.items() if not Path(v).is_file()]
@@ -104,8 +138,9 @@ def run(cmd, log: Path, env=None, what=""):
 
 def synthesize(files, out: Path) -> Path:
     netlist = out / f"{TOP}_synth.v"
+    rtl = write_rtl(out)
     env = dict(os.environ, TMPDIR="/tmp",   # yosys-abc hangs with a long TMPDIR (machine notes)
-               BLOCK_RTL=str(HERE / f"{TOP}.v"), KIT_LIB=str(files["kit_lib"]),
+               BLOCK_RTL=str(rtl), KIT_LIB=str(files["kit_lib"]),
                CORAL_LIB=str(files["coral_lib"]), SYNTH_NETLIST=str(netlist))
     progress("synthesis (yosys)")
     s = run([kit.tool("yosys"), "-q", "-l", str(out / "yosys.log"), "-c", str(HERE / "synth.ys.tcl")],
@@ -115,12 +150,16 @@ def synthesize(files, out: Path) -> Path:
 
 
 def place_and_route(files, netlist: Path, out: Path) -> float:
+    shifters, tap = band_cells()
     env = dict(os.environ,
+               # the band: instance ls<i> with its output pin, the tap master between them
+               LS_INSTS=" ".join(f"ls{i}" for i in range(len(shifters))),
+               LS_OUT_PINS=" ".join(c.out for c in shifters), TAP_MASTER=tap.name,
                BLOCK_OUT=str(out), TECH_LEF=str(files["tech_lef"]), KIT_LEF=str(files["kit_lef"]),
                CORAL_LEF=str(files["coral_lef"]), KIT_LIB=str(files["kit_lib"]),
                CORAL_LIB=str(files["coral_lib"]), NETLIST=str(netlist),
                SDC=str(HERE / f"{TOP}.sdc"), KIT_CDL=str(files["kit_cdl"]),
-               CORAL_CDLS=" ".join(str(files[f"cdl:{c}"]) for c in CORAL_CELLS),
+               CORAL_CDLS=" ".join(str(files[f"cdl:{c}"]) for c in coral_masters()),
                THREADS=str(threads()), SEED=str(SEED), RAIL_W=str(TEMPLATE.rail_w),
                VDDH_Y=str(TEMPLATE.vddh_y), VDDH_W=str(TEMPLATE.vddh_w),
                # OpenMP threads spin while waiting: on a loaded machine global placement
@@ -166,7 +205,7 @@ def lvs_netlist(files, out: Path) -> Path:
     """write_cdl's top netlist after the masters' subckts it instantiates."""
     path = out / f"{TOP}_lvs.cdl"
     parts = [Path(files["kit_cdl"]).read_text()]
-    parts += [Path(files[f"cdl:{c}"]).read_text() for c in CORAL_CELLS]
+    parts += [Path(files[f"cdl:{c}"]).read_text() for c in coral_masters()]
     parts.append((out / f"{TOP}.cdl").read_text())
     path.write_text("\n".join(parts))
     return path
@@ -202,7 +241,7 @@ def main(argv=None) -> int:
         cmd = [sys.executable, "-m", "block.merge_gds", "--def", str(out / f"{TOP}.def"),
                "--lef", str(files["tech_lef"]), "--lef", str(files["kit_lef"]),
                "--lef", str(files["coral_lef"]), "--gds", str(files["kit_gds"])]
-        for c in CORAL_CELLS:
+        for c in coral_masters():
             cmd += ["--gds", str(files[f"gds:{c}"])]
         cmd += ["--map", str(files["layer_map"]), "--top", TOP, "--out", str(final)]
         run(cmd, out / "merge_gds.log", dict(os.environ, PYTHONPATH=str(REPO)), "merge_gds")

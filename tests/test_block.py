@@ -1,5 +1,5 @@
-"""The routed block: a 4-bit counter of kit cells drives four coral_ls_up_xc_x1 to 3.3 V
-ports, with coral_tap_dh beside them, on hybrid rows.  Placed and routed by OpenROAD; the
+"""The routed block: a 4-bit counter of kit cells drives four up-shifters of the cell table
+to 3.3 V ports, with the table's tap beside them, on hybrid rows.  Placed and routed by OpenROAD; the
 merged GDS passes kit DRC, our NW.b1 check and kit LVS; every power pin sits on its net."""
 import json
 import os

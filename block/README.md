@@ -2,18 +2,20 @@
 
 A 4-bit counter of kit stdcells at 1.2 V (`clk`, `rst_n`) whose four bits leave the block at
 3.3 V (`q_hv0..3`) through one `coral_ls_up_xc_x1` each, with `coral_tap_dh` cells beside the
-shifters; placed, routed, filled, merged and signed off.
+shifters; placed, routed, filled, merged and signed off.  The coral cells come from the cell
+table (`coral/cells/table.py`): the up-shifters (kind `LH`) take the four bits in turn, and
+the table's tap stands between them; no file of this folder names a cell.
 
     .venv/bin/python -m block.run            # from the repository root; `make block`
 
-Output in `build/block/`: `final.gds`, `counter_ls.{def,odb,v,cdl}`, `counter_ls_pg.v`,
+Output in `build/block/`: `final.gds`, `counter_ls_rtl.v`, `counter_ls.{def,odb,v,cdl}`, `counter_ls_pg.v`,
 `counter_ls_lvs.cdl`, logs, `drc/`, `lvs/`, and `block_report.json` (the figures).
 Exit code 1 on any miss, with the reason.  `--no-signoff` stops after `final.gds`;
 `--views/--gds-dir/--cdl-dir` point at other coral views.
 
 | file | job |
 |---|---|
-| `counter_ls.v`, `counter_ls.sdc` | RTL (shifters instantiated by hand) and the 100 MHz clock |
+| `counter_ls.v.in`, `counter_ls.sdc` | RTL template (`run.py` writes `counter_ls_rtl.v` with the shifter instances) and the 100 MHz clock |
 | `synth.ys.tcl` | Yosys against the kit's typ Liberty; coral cells are black boxes from our Liberty |
 | `flow.tcl` | plain `openroad` script: floorplan, band, power grid, place, route, fill, checks, outputs |
 | `checks.tcl` | route-violation count; every instance's supply pins, logically and geometrically |
