@@ -1,16 +1,15 @@
 # coral-lift: double-height level shifters for IHP SG13G2.
 #   make            set up, build the cells and the views (the library)
 #   make test       every sign-off step as tests (what .ci/run calls)
-# One step on one cell:  make drc CELL=coral_ls_up_xc_x1   (also lvs, nwb1, qa, extract, sim, pic)
+# One step on one cell:  make drc CELL=<cell>  (also lvs, nwb1, qa, originality, extract,
+# sim CORNER=slow).  Without CELL a step runs on every cell of the cell table it applies to
+# (coral/cells/table.py; `python -m coral.cells` lists them), goes on past a failing cell and
+# fails at the end.  A CELL the step does not take (unknown, or e.g. `sim` of a cell that is
+# not characterised) stops with the list of the cells it does take.
 SHELL   := /bin/bash
 PY      := .venv/bin/python
-CELL    ?= coral_ls_up_xc_x1
+CELL    ?=
 CORNER  ?= typ
-RUN     := build/run/$(CELL)
-NPROC   := $(shell nproc)
-CELLS   := coral_tap_dh coral_ls_up_xc_x1
-EXTRACTED := build/extract/coral_ls_up_xc_x1/coral_ls_up_xc_x1.spice
-LIBS    := views/coral_sg13g2_typ_1p20V_3p30V_27C.lib views/coral_sg13g2_slow_1p08V_3p00V_125C.lib
 
 .PHONY: all setup cells drc lvs nwb1 qa originality extract sim lib lef verilog views pictures \
         block test clean
@@ -23,30 +22,40 @@ setup:
 cells: setup
 	$(PY) -m coral.build
 
-# --- sign-off steps on one cell ---------------------------------------------------------
+# --- sign-off steps, per cell ------------------------------------------------------------
+# $(call each,FILTER,COMMAND): COMMAND (the cell in $$c) for CELL, or for every cell of the
+# table that passes FILTER (options of `python -m coral.cells`); exit 1 if any cell failed.
+each = @cells=$$($(PY) -m coral.cells $(1) $(CELL)) || exit 2; rc=0; \
+	for c in $$cells; do echo "[$@] $$c"; $(2) || rc=1; done; exit $$rc
+EXTRACT = $(PY) -m coral.signoff.extract build/gds/$$c.gds $$c --cdl cdl/$$c.cdl --run-dir build/extract/$$c
+
 drc:
-	$(PY) -m coral.signoff.drc $(CELL) --context --run-dir $(RUN)/drc
+	$(call each,,$(PY) -m coral.signoff.drc $$c --context --run-dir build/run/$$c/drc)
 lvs:
-	$(PY) -m coral.signoff.lvs $(CELL) --run-dir $(RUN)/lvs
+	$(call each,,$(PY) -m coral.signoff.lvs $$c --run-dir build/run/$$c/lvs)
 nwb1:
-	$(PY) -m coral.signoff.nwb1 $(CELL) --run-dir $(RUN)/nwb1
+	$(call each,,$(PY) -m coral.signoff.nwb1 $$c --run-dir build/run/$$c/nwb1)
 qa:
-	$(PY) -m coral.signoff.template_qa $(CELL)
+	$(call each,,$(PY) -m coral.signoff.template_qa $$c)
 originality:
-	$(PY) -m coral.signoff.originality $(CELL)
+	$(call each,,$(PY) -m coral.signoff.originality $$c)
 extract:
-	$(PY) -m coral.signoff.extract build/gds/$(CELL).gds $(CELL) --cdl cdl/$(CELL).cdl --run-dir build/extract/$(CELL)
-sim: extract
-	$(PY) -m coral.sim.bench $(CELL) build/extract/$(CELL)/$(CELL).spice --corner $(CORNER) \
-	    --run-dir $(RUN)/sim_$(CORNER) --verilog views/coral_sg13g2.v
+	$(call each,--devices,$(EXTRACT))
+sim:
+	$(call each,--characterised,$(EXTRACT) && $(PY) -m coral.sim.bench $$c build/extract/$$c/$$c.spice \
+	    --corner $(CORNER) --run-dir build/run/$$c/sim_$(CORNER) --verilog views/coral_sg13g2.v)
 
 # --- views ------------------------------------------------------------------------------
-$(EXTRACTED): build/gds/coral_ls_up_xc_x1.gds cdl/coral_ls_up_xc_x1.cdl
-	$(MAKE) extract CELL=coral_ls_up_xc_x1
-
-lib: $(EXTRACTED)
-	$(PY) -m coral.views.liberty --corner typ  --netlist $(EXTRACTED) --run-dir build/run/char_typ
-	$(PY) -m coral.views.liberty --corner slow --netlist $(EXTRACTED) --run-dir build/run/char_slow
+# Liberty: one library per corner of the table, every characterised cell extracted first
+lib:
+	@cells=$$($(PY) -m coral.cells --characterised) || exit 2; \
+	for c in $$cells; do $(EXTRACT) || exit 1; done; \
+	corners=$$($(PY) -m coral.cells --corners) || exit 2; \
+	for k in $$corners; do \
+	    at=$$($(PY) -m coral.cells --corner $$k) || exit 2; \
+	    $(PY) -m coral.views.liberty --corner $$k --run-dir build/run/char_$$k \
+	        $$(for c in $$at; do echo --netlist $$c=build/extract/$$c/$$c.spice; done) || exit 1; \
+	done
 lef:
 	$(PY) -m coral.views.lef
 verilog:
@@ -55,7 +64,8 @@ views: lef lib verilog
 
 pictures:
 	@mkdir -p build/pictures
-	for c in $(CELLS); do $(PY) -m coral.views.picture build/gds/$$c.gds build/pictures/$$c.png; done
+	@cells=$$($(PY) -m coral.cells) || exit 2; \
+	for c in $$cells; do $(PY) -m coral.views.picture build/gds/$$c.gds build/pictures/$$c.png || exit 1; done
 
 # --- the routed block -------------------------------------------------------------------
 block:

@@ -20,8 +20,10 @@ The PCells also load into KLayout: `klayout -rm scripts/klayout_coral.py` puts t
 `coral` (DoubleHeightFrame, MosStack, TieRow, GateContact) in the GUI.
 
 One step on one cell: `make drc CELL=coral_ls_up_xc_x1` (also `lvs`, `nwb1`, `qa`,
-`originality`, `extract`, `sim CORNER=slow`), `make lib`, `make lef`, `make verilog`,
-`make block`.
+`originality`, `extract`, `sim CORNER=slow`); without `CELL` the step runs on every cell of
+the cell table it applies to (`extract`: cells with devices, `sim`: characterised cells) and
+fails at the end if one failed.  `make lib` (every characterised cell, extracted first),
+`make lef`, `make verilog`, `make pictures`, `make block`.
 
 ## Cells
 
@@ -49,6 +51,21 @@ Figures after Magic extraction, 5 fF load, 100 MHz pulse train; the kit's own
 | kit sg13g2_LevelUp | typ | 95 um2 | 636 / 758 ps | 1.3 / 0.7 pA | 2.48 / 94.3 uW |
 | kit sg13g2_LevelUp | slow | | 1643 / 1575 ps | 92 / 41 pA | 2.06 / 89.9 uW |
 
+## The cell table (`coral/cells/table.py`)
+
+The one place a cell is declared: its layout module, kind (`LH` up-shifter, `HL`
+down-shifter, `isolation`, `tap`, `fill`, `decap`), signal pins with direction and supply
+(the Liberty `related_power_pin`), function, Verilog model body, the corners it is
+characterised at, and the faults CI plants on it.  Every step loops over the table or takes
+one cell: `make cells`, the views (LEF class and pin directions, Liberty, Verilog), DRC / LVS
+/ NW.b1 / template QA, extraction and simulation, vectors against Verilog, the report
+(up-shifters are compared with the kit's `sg13g2_LevelUp`), the block (its up-shifters and
+the tap) and the faults.  `python -m coral.cells [--kind K] [--characterised] [--devices]`
+lists the cells.
+
+Adding a cell: its layout module (`coral/cells/<module>.py` with `build()`), its hand-written
+CDL (`cdl/<cell>.cdl`) and one entry in the table; then `make cells views`.
+
 ## The double-height template (`coral/tech.py`)
 
 Height 2 x 3.78 um, our SITE `coral_dh_site` (0.48 x 7.56), macros `SYMMETRY Y` so they land
@@ -65,7 +82,7 @@ thick-oxide NWell rules inside it).  Every number carries its kit rule name in `
 
 ```
 coral/primitives  KLayout PCells, library "coral": DoubleHeightFrame, MosStack, TieRow, GateContact
-coral/cells       one module per cell, drawn from the PCells and flattened
+coral/cells       the cell table; one module per cell, drawn from the PCells and flattened
 coral/build.py    make cells -> build/gds/<cell>.gds
 coral/views       LEF (from the layout), Liberty (coral/char: our two-rail ngspice characterisation), Verilog, pictures
 coral/signoff     kit DRC, kit LVS, NW.b1, template QA, Magic extraction, Liberty checks, originality, faults
@@ -76,9 +93,9 @@ tests/            pytest, nproc workers, one run folder per worker (build/run/<w
 
 How the sign-off is done, and why:
 - **DRC**: the kit's `run_drc.py --no_density` (extra rules on), verdict from the result
-  databases.  A tapless cell alone breaks the latch-up rules by design, so the shifter is
-  checked as placed: tap | cell | tap, and in an abutment array (tap, three shifters R0/MY/R0,
-  tap) with kit rows above and below.
+  databases.  A tapless cell alone breaks the latch-up rules by design, so every cell is
+  checked as placed: tap | cell | tap, and every tapless cell in an abutment array (tap, three
+  copies R0/MY/R0, tap) with kit rows above and below.
 - **NW.b1**: our own check (`coral/signoff/nwb1.py`): NWells are given their supply by tracing
   ties up through the metals to the labels; two supplies closer than 1.80 um, or a floating
   NWell, fail.
@@ -86,15 +103,19 @@ How the sign-off is done, and why:
   so a pass needs "Netlists match" in the log and the right pins.  The shifter is tapless, so
   its substrate and 1.2 V NWell only get their ties from the taps beside it: LVS runs on the
   flattened tap | cell | tap with the cell's pins, and every device is compared with
-  `cdl/coral_ls_up_xc_x1.cdl`.
+  `cdl/coral_ls_up_xc_x1.cdl`.  The tap (no devices: the deck extracts nothing) is checked
+  beside the first cell of the table that has devices.
 - **Extraction + simulation**: Magic C extraction (the tapless bodies tied as the tap ties
   them), ngspice 45 at typ and slow; a fixed 32-vector sequence gives the same samples as the
   Verilog model in Icarus.
 - **Liberty**: characterised on the extracted netlist (5 slews x 5 loads, two-rail internal
   power, leakage per state, level-shifter attributes); OpenSTA reads it without a warning;
   the committed file must match a fresh characterisation within 1 % or 0.5 ps.
-- **Faults**: CI plants each fault of `coral/signoff/faults.py` on a copy and checks that the
-  named step catches it.
+- **Faults**: CI plants each fault the cell table lists for a cell (registry in
+  `coral/signoff/faults.py`: fault -> plant function, catching steps) on a copy and checks
+  that the named steps catch it.  Each fault finds its target in the cell's own geometry and
+  connectivity (e.g. the input label moves onto the nearest unlabelled net), never at fixed
+  coordinates, and fails loudly when it finds none.
 
 ## Packages
 
