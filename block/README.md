@@ -4,7 +4,7 @@ A 4-bit counter of kit stdcells at 1.2 V (`clk`, `rst_n`) whose four bits leave 
 3.3 V (`q_hv0..3`) through one `coral_ls_up_xc_x1` each, with `coral_tap_dh` cells beside the
 shifters; placed, routed, filled, merged and signed off.  The coral cells come from the cell
 table (`coral/cells/table.py`): the up-shifters (kind `LH`) take the four bits in turn, and
-the table's tap stands between them; no file of this folder names a cell.
+the table's tap stands between them; `run.py`, `flow.tcl` and the RTL template name no cell.
 
     .venv/bin/python -m block.run            # from the repository root; `make block`
 
