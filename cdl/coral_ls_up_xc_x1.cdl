@@ -10,7 +10,7 @@ MN1 NB A VSS VSS sg13_hv_nmos m=1 w=2.00u l=450.00n ng=1
 MN2 N AN VSS VSS sg13_hv_nmos m=1 w=2.00u l=450.00n ng=1
 * cross-coupled hv pull-ups on VDDH, long L so the pull-downs win at 1.08 V
 MP1 NB N VDDH VDDH sg13_hv_pmos m=1 w=490.00n l=800.00n ng=1
-MP2 N NB VDDH VDDH sg13_hv_pmos m=1 w=490.00n l=1.00u ng=1
+MP2 N NB VDDH VDDH sg13_hv_pmos m=1 w=490.00n l=990.00n ng=1
 * hv output inverter on VDDH: NB -> X
 MN3 X NB VSS VSS sg13_hv_nmos m=1 w=800.00n l=450.00n ng=1
 MP3 X NB VDDH VDDH sg13_hv_pmos m=1 w=980.00n l=400.00n ng=2

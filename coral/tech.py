@@ -35,7 +35,9 @@ RULES = {
     "TGO.a": 0.27,         # ThickGateOx extension over Activ
     "TGO.b": 0.27,         # ThickGateOx space to Activ outside it
     "TGO.c": 0.34,         # ThickGateOx extension over gate
+    "TGO.d": 0.34,         # ThickGateOx space to a gate outside it
     "TGO.e": 0.86,         # ThickGateOx space (merge below)
+    "TGO.f": 0.86,         # ThickGateOx width
     "Gat.a": 0.13,         # lv gate length
     "Gat.a3": 0.45,        # 3.3 V nmos gate length
     "Gat.a4": 0.40,        # 3.3 V pmos gate length
@@ -85,14 +87,11 @@ class Template:
     tap_cont_x0: float = 0.16        # rail tap contacts at 0.16 + 0.48k
     # upper half: 3.3 V NWell island tied to VDDH.  Bottom: NW.b1 above the 1.2 V NWell
     # (4.17 + 1.80 = 5.97, raised to 6.00).  Top: NW.f below a kit ptap under the top rail
-    # (7.41 - 0.24).  Sides: NW.b1 from a kit neighbour's NWell that reaches 0.24 into the
-    # cell (flipped kit row, y 3.39..5.81): corner distance sqrt(1.79^2 + 0.19^2) >= 1.80
-    # gives an inset of 2.03, so a 10-site tap still holds its 3.3 V tie (NW.e1.dig).
+    # (7.41 - 0.24).  Sides: the "3.3 V NWell" edge keep-out (EDGE_KEEPOUTS below).
     nw_hv_y0: float = 6.00
     nw_hv_y1: float = 7.17
-    nw_hv_inset: float = 2.03
     # ThickGateOx over the upper half: TGO.b from the middle-rail ntap (3.93) and the kit
-    # ptap above (7.41); across the whole width so neighbouring coral cells merge (TGO.e).
+    # ptap above (7.41); sides: the "ThickGateOx" edge keep-out.
     tgo_y0: float = 4.20
     tgo_y1: float = 7.14
     # hv device bands (Activ): TGO.c keeps gates 0.34 inside ThickGateOx; NW.c1.dig /
@@ -114,12 +113,121 @@ class Template:
         return 2 * self.row_h
 
     @property
+    def hv_activ_y(self):
+        """The band hv Activ may use: TGO.a inside the ThickGateOx band."""
+        return (round(self.tgo_y0 + RULES["TGO.a"], 6), round(self.tgo_y1 - RULES["TGO.a"], 6))
+
+    @property
+    def psd_upper_y(self):
+        """The band of the upper half between the middle rail and the top rail's pSD strip."""
+        return (self.tgo_y0, round(self.height - self.psd_rail_half, 6))
+
+    @property
     def rails(self):
         """(net, y centre) of the three Metal1 rails."""
         return (("VSS", 0.0), ("VDD", self.row_h), ("VSS", 2 * self.row_h))
 
 
 TEMPLATE = Template()
+
+
+# --- Edge keep-outs: any kit stdcell may abut a coral cell, on either side, in either half -----
+# A kit cell beside a coral cell sits R0 in the lower row and MX (flipped) in the upper row.
+# The lower half is a kit row and abuts like one.  In the upper half, four things of ours must
+# stay away from the left and right cell edges (EDGE_KEEPOUTS).  Each keep-out is the largest
+# of its limits: a kit limit is the smallest inset at which its rule holds against every cell
+# of sg13g2_stdcell.gds in all four places (left / right, lower R0 / upper MX), measured by
+# coral.signoff.kit_neighbours (tests measure again and compare: not looser, not tighter); a
+# coral limit holds against a coral neighbour drawn to the same keep-out (a mirror image).
+
+@dataclass(frozen=True)
+class KitEdgeLimit:
+    key: str            # short id
+    rule: str           # kit rule name
+    what: str           # ours vs theirs
+    kit_layer: str      # kit geometry it is measured against (coral.signoff.kit_neighbours)
+    y0: float           # band of the coral cell the limit governs
+    y1: float
+    space: float        # the rule's distance (0: no overlap)
+    um: float           # measured: the smallest inset that holds against every kit cell
+
+
+@dataclass(frozen=True)
+class EdgeLimit:
+    rule: str
+    what: str
+    um: float
+
+
+def _kit_limits():
+    t = TEMPLATE
+    act, psd = t.hv_activ_y, t.psd_upper_y
+    tgo = (t.tgo_y0, t.tgo_y1)
+    nw = (t.nw_hv_y0, t.nw_hv_y1)
+    return (
+        # the worst kit cells (python -m coral.signoff.kit_neighbours names them): nand2b_2 has
+        # Activ 0.11 inside its edge, dlhq_1 NWell 0.30 past it (down to y 5.97 when flipped),
+        # buf_2 pSD 0.16 past it beside the hv band, ebufn_2 pSD 0.30 past it (pmos band)
+        KitEdgeLimit("tgo_activ", "TGO.b", "ThickGateOx vs kit Activ", "Activ", *tgo, RULES["TGO.b"], 0.16),
+        KitEdgeLimit("tgo_gate", "TGO.d", "ThickGateOx vs kit gate", "Gate", *tgo, RULES["TGO.d"], 0.0),
+        KitEdgeLimit("act_nwell", "NW.d1.dig", "hv N+Activ vs kit NWell", "NWell", *act, RULES["NW.d1.dig"], 0.61),
+        KitEdgeLimit("act_in_nwell", "NW.e1.dig", "hv Activ inside kit NWell (tie, pSD.g)", "NWell", *act, 0.0,
+                     0.30),
+        KitEdgeLimit("act_psd", "pSD.d", "hv N+Activ vs kit pSD", "pSD", *act, RULES["pSD.d"], 0.34),
+        KitEdgeLimit("act_act", "Act.b", "hv Activ vs kit Activ", "Activ", *act, RULES["Act.b"], 0.10),
+        KitEdgeLimit("psd_nact", "pSD.d", "pSD vs kit N+Activ in PWell", "NAct_PWell", *psd, RULES["pSD.d"], 0.07),
+        KitEdgeLimit("psd_psd", "pSD.b", "pSD vs kit pSD", "pSD", *psd, RULES["pSD.b"], 0.61),
+        KitEdgeLimit("nw_nwell", "NW.b1", "3.3 V NWell vs kit 1.2 V NWell", "NWell", *nw, RULES["NW.b1"], 2.09),
+    )
+
+
+KIT_EDGE_LIMITS = _kit_limits()
+
+
+@dataclass(frozen=True)
+class KeepOut:
+    name: str           # what stays inside
+    layer: str          # its layer (LAYERS)
+    y0: float           # the band of the cell it governs (template QA checks it there)
+    y1: float
+    limits: tuple       # EdgeLimit / KitEdgeLimit
+
+    @property
+    def um(self) -> float:
+        """Distance from the left and the right cell edge (um), on the grid."""
+        return max(lim.um for lim in self.limits)
+
+    @property
+    def binding(self):
+        """The limit that sets the keep-out."""
+        return max(self.limits, key=lambda lim: lim.um)
+
+
+def _keepouts():
+    t, kit = TEMPLATE, {lim.key: lim for lim in KIT_EDGE_LIMITS}
+    tgo = KeepOut("ThickGateOx", "ThickGateOx", 0.0, t.height, (
+        kit["tgo_activ"], kit["tgo_gate"],
+        EdgeLimit("TGO.e", "ThickGateOx vs a coral neighbour's, mirrored (merge or 0.86 apart)",
+                  RULES["TGO.e"] / 2)))
+    act = KeepOut("hv Activ", "Activ", *t.hv_activ_y, (
+        EdgeLimit("TGO.a", "hv Activ inside our own ThickGateOx keep-out", round(tgo.um + RULES["TGO.a"], 6)),
+        kit["act_nwell"], kit["act_in_nwell"], kit["act_psd"], kit["act_act"]))
+    psd = KeepOut("pSD", "pSD", *t.psd_upper_y, (kit["psd_nact"], kit["psd_psd"]))
+    nw = KeepOut("3.3 V NWell", "NWell", t.nw_hv_y0, t.nw_hv_y1, (
+        kit["nw_nwell"],
+        EdgeLimit("NW.b", "3.3 V NWell vs a coral neighbour's island (same net: merge or 0.62 apart)",
+                  RULES["NW.b"] / 2)))
+    return {k.name: k for k in (tgo, act, psd, nw)}
+
+
+EDGE_KEEPOUTS = _keepouts()
+
+
+def keepout(name: str) -> float:
+    """The edge keep-out `name` in um; a clear error for an unknown name."""
+    if name not in EDGE_KEEPOUTS:
+        raise KeyError(f"unknown edge keep-out {name!r}; known: {', '.join(EDGE_KEEPOUTS)}")
+    return EDGE_KEEPOUTS[name].um
 SITE_NAME = "coral_dh_site"
 LIB_NAME = "coral_sg13g2"
 

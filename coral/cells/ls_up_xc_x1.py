@@ -20,7 +20,7 @@ from coral.primitives.draw import rect, via_stack, pin
 from coral.primitives.frame import hv_nwell_box
 from coral.primitives.library import place
 from coral.primitives.mos_stack import MosStack
-from coral.tech import TEMPLATE as T, rule, snap
+from coral.tech import TEMPLATE as T, keepout, rule, snap
 
 NAME = "coral_ls_up_xc_x1"
 SITES = 20
@@ -32,7 +32,8 @@ SIZES = {
     "inv_p": dict(w=1.00, l=0.13),     # MP0, lv
     "pull": dict(w=2.00, l=0.45),      # MN1, MN2 (hv nmos), one tall finger in each margin
     "cross1_l": 0.80,                  # MP1: charges NB (the fall path) yet loses to MN1
-    "cross2_l": 1.00,                  # MP2: long, so MN2 wins quickly at 1.08 V
+    "cross2_l": 0.99,                  # MP2: long, so MN2 wins quickly at 1.08 V (0.99: the
+                                       # stack then just fits the island inside the keep-outs)
     "out_p_l": 0.40,                   # MP3, two fingers
     "p_w": 0.49,                       # MP1, MP2, MP3 finger width: the whole pmos band
     "out_n": dict(w=0.80, l=0.45),     # MN3 (hv nmos)
@@ -66,11 +67,11 @@ def _via1_m1(cell, x, y):
 
 def build(sizes=None):
     sz = dict(SIZES, **(sizes or {}))
-    layout, cell = new_cell(NAME, SITES)
+    layout, cell = new_cell(NAME, SITES, hv_well=False)
     w = snap(SITES * T.site_w)
     ny0, py0 = T.hv_n_y0, T.hv_p_y0
     m1b, a = rule("M1.b"), rule("Cnt.a")
-    act_edge = rule("TGO.a")                 # hv Activ to the ThickGateOx edge at the cell edge
+    act_edge = keepout("hv Activ")           # the margin devices sit right at the edge keep-out
 
     # --- hv nmos pull-downs in the margins; their poly runs down to the lower-half channel
     pull = sz["pull"]
@@ -90,7 +91,11 @@ def build(sizes=None):
         raise ValueError(f"pmos w={pw} um exceeds the pmos band {T.hv_p_y1 - py0:.2f} um")
     lens = (sz["cross2_l"], sz["out_p_l"], sz["out_p_l"], sz["cross1_l"])
     sp = _stack("hv", "p", pw, max(lens), 4, lengths=lens)
-    nx0, _, nx1, _ = hv_nwell_box(w)
+    # the 3.3 V NWell: inside the template's box, NW.d1.dig clear of the margin nmos drains
+    bx0, by0, bx1, by1 = hv_nwell_box(w)
+    nx0 = snap(max(bx0, n2_x + n2.length + rule("NW.d1.dig")))
+    nx1 = snap(min(bx1, n1_x - rule("NW.d1.dig")))
+    rect(cell, "NWell", nx0, by0, nx1, by1)
     cnt_c, enc = rule("Cnt.c.digibnd"), rule("NW.c1.dig")
     tie_w = snap(a + 2 * cnt_c)
     tie_x0 = snap(nx0 + rule("NW.e1.dig"))

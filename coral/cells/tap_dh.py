@@ -1,7 +1,8 @@
 """coral_tap_dh: the double-height tap.  ptap under both VSS rails, ntap for the 1.2 V NWell
 under the middle VDD rail, and a tie for the 3.3 V NWell island up to the VDDH Metal3 track.
 Width: the 3.3 V island must hold a contacted ntap (Cnt.a + 2 Cnt.c.digibnd, NW.e1.dig on
-both sides) between the two 2.03 um insets: 0.74 + 2 x 2.03 = 4.80 um = 10 sites."""
+both sides) between the two "3.3 V NWell" edge keep-outs: 0.74 + 2 x 2.09 = 4.92 um, so
+11 sites (5.28 um)."""
 from coral.cells.common import new_cell, finish
 from coral.primitives.draw import rect, via_stack
 from coral.primitives.frame import hv_nwell_box
@@ -9,7 +10,7 @@ from coral.primitives.library import place
 from coral.tech import TEMPLATE as T, rule, snap
 
 NAME = "coral_tap_dh"
-SITES = 10
+SITES = 11
 
 
 def build():

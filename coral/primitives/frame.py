@@ -1,11 +1,12 @@
 """The double-height frame: boundary, DigiBnd, Metal1 rails (VSS, VDD, VSS), the 1.2 V
 NWell of the lower half, pSD bands, ThickGateOx over the upper half, the VDDH Metal3 track
-and (optionally) the 3.3 V NWell island.  Every coral cell starts from it, so the edges
+and (optionally) the 3.3 V NWell island.  ThickGateOx and the island keep the template's
+edge keep-outs (coral/tech.py EDGE_KEEPOUTS), so any kit cell may abut.  Every coral cell starts from it, so the edges
 that matter for abutment are the same in every cell."""
 import klayout.db as db
 
 from coral.primitives.draw import rect, pin
-from coral.tech import TEMPLATE as T, snap
+from coral.tech import TEMPLATE as T, keepout, rule, snap
 
 
 def frame_width(sites: int) -> float:
@@ -15,11 +16,25 @@ def frame_width(sites: int) -> float:
 
 
 def hv_nwell_box(width: float):
-    """(x0, y0, x1, y1) of the 3.3 V NWell island of a cell `width` um wide."""
-    x0, x1 = T.nw_hv_inset, snap(width - T.nw_hv_inset)
-    if x1 - x0 < 0.62 - 1e-9:
-        raise ValueError(f"frame: {width} um leaves a 3.3 V NWell of {x1 - x0:.2f} um, below NW.a 0.62 um")
+    """(x0, y0, x1, y1) of the 3.3 V NWell island of a cell `width` um wide: the "3.3 V NWell"
+    edge keep-out from both edges."""
+    inset = keepout("3.3 V NWell")
+    x0, x1 = inset, snap(width - inset)
+    if x1 - x0 < rule("NW.a") - 1e-9:
+        raise ValueError(f"frame: {width} um leaves a 3.3 V NWell of {x1 - x0:.2f} um between the "
+                         f"{inset} um edge keep-outs, below NW.a {rule('NW.a')} um")
     return x0, T.nw_hv_y0, x1, T.nw_hv_y1
+
+
+def tgo_box(width: float):
+    """(x0, y0, x1, y1) of the upper half's ThickGateOx: the "ThickGateOx" edge keep-out from
+    both edges, so kit Activ beside it keeps TGO.b and a coral neighbour's ThickGateOx TGO.e."""
+    inset = keepout("ThickGateOx")
+    x0, x1 = inset, snap(width - inset)
+    if x1 - x0 < rule("TGO.f") - 1e-9:
+        raise ValueError(f"frame: {width} um leaves a ThickGateOx of {x1 - x0:.2f} um between the "
+                         f"{inset} um edge keep-outs, below TGO.f {rule('TGO.f')} um")
+    return x0, T.tgo_y0, x1, T.tgo_y1
 
 
 def draw_frame(cell: db.Cell, sites: int, hv_well: bool = True):
@@ -34,7 +49,7 @@ def draw_frame(cell: db.Cell, sites: int, hv_well: bool = True):
     rect(cell, "pSD", -p, -T.psd_rail_half, w + p, T.psd_rail_half)
     rect(cell, "pSD", -p, h - T.psd_rail_half, w + p, h + T.psd_rail_half)
     rect(cell, "pSD", -p, T.psd_lv_y0, w + p, T.psd_lv_y1)
-    rect(cell, "ThickGateOx", 0, T.tgo_y0, w, T.tgo_y1)
+    rect(cell, "ThickGateOx", *tgo_box(w))
     pin(cell, "Metal3", "VDDH", 0, T.vddh_y - T.vddh_w / 2, w, T.vddh_y + T.vddh_w / 2)
     if hv_well:
         rect(cell, "NWell", *hv_nwell_box(w))
@@ -54,6 +69,7 @@ class FramePCell(db.PCellDeclarationHelper):
 
     def coerce_parameters_impl(self):
         w = frame_width(self.sites)
+        tgo_box(w)
         if self.hv_well:
             hv_nwell_box(w)
 

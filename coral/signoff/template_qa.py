@@ -4,7 +4,8 @@ Checks: name coral_*; prBoundary at the origin, height 2 x row_h, width a multip
 DigiBnd covers the cell; Metal1 rails (VSS, VDD, VSS) rail_w wide across the cell with pin shape
 and label; VDDH only on its Metal3 track (full width, pin, label) and no VDDH-connected metal on
 a rail; no two supply labels on one net; 1.2 V NWell exactly as the template; 3.3 V NWell
-inside its box; ThickGateOx only in its band.
+inside its box; ThickGateOx only in its band; every edge keep-out (tech.EDGE_KEEPOUTS: how
+far ThickGateOx, hv Activ, pSD and the 3.3 V NWell stay from the left and right edges).
 
     python -m coral.signoff.template_qa CELL_OR_GDS [--topcell T]
 """
@@ -16,7 +17,7 @@ import klayout.db as db
 
 from coral.signoff.arrays import read_top
 from coral.signoff.nwb1 import flat_copy
-from coral.tech import LAYERS, TEMPLATE as T, to_dbu
+from coral.tech import EDGE_KEEPOUTS, LAYERS, TEMPLATE as T, keepout, to_dbu
 
 CELL_PREFIX = "coral_"
 SUPPLIES = ("VDD", "VDDH", "VSS")
@@ -181,7 +182,7 @@ def check_cell(ly: db.Layout, top: db.Cell) -> QaResult:
     lv_box = db.Box(-ov, to_dbu(T.nw_lv_y0), w + ov, to_dbu(T.nw_lv_y1))
     check((lower ^ db.Region(lv_box)).is_empty(), "nwell.lv",
           f"1.2 V NWell {_um(lower.bbox())} differs from template {_um(lv_box)}")
-    inset = to_dbu(T.nw_hv_inset)
+    inset = to_dbu(keepout("3.3 V NWell"))
     hv_box = db.Box(inset, to_dbu(T.nw_hv_y0), w - inset, to_dbu(T.nw_hv_y1))
     check(not upper.is_empty(), "nwell.hv", "no 3.3 V NWell in the upper half")
     check((upper - db.Region(hv_box)).is_empty(), "nwell.hv",
@@ -190,6 +191,15 @@ def check_cell(ly: db.Layout, top: db.Cell) -> QaResult:
     tgo_box = db.Box(0, to_dbu(T.tgo_y0), w, to_dbu(T.tgo_y1))
     check((tgo - db.Region(tgo_box)).is_empty(), "tgo",
           f"ThickGateOx {_um(tgo.bbox())} outside its band {_um(tgo_box)}")
+
+    # --- edge keep-outs: any kit cell may abut on either side
+    for ko in EDGE_KEEPOUTS.values():
+        d, y0, y1 = to_dbu(ko.um), to_dbu(ko.y0), to_dbu(ko.y1)
+        zone = db.Region(db.Box(-10 * site, y0, d, y1)) + db.Region(db.Box(w - d, y0, w + 10 * site, y1))
+        inside = c.region(ko.layer) & zone
+        check(inside.is_empty(), "keepout",
+              f"{ko.name} within {ko.um} um of a cell edge (y {ko.y0}..{ko.y1}; {ko.binding.rule}: "
+              f"{ko.binding.what}) at {_um(inside.bbox()) if not inside.is_empty() else ''}")
     return r
 
 
