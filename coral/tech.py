@@ -167,7 +167,7 @@ def _kit_limits():
     return (
         # the worst kit cells (python -m coral.signoff.kit_neighbours names them): nand2b_2 has
         # Activ 0.11 inside its edge, dlhq_1 NWell 0.30 past it (down to y 5.97 when flipped),
-        # buf_2 pSD 0.16 past it beside the hv band, ebufn_2 pSD 0.30 past it (pmos band)
+        # buf_2 and slgcp_1 pSD 0.16 past it beside the hv band
         KitEdgeLimit("tgo_activ", "TGO.b", "ThickGateOx vs kit Activ", "Activ", *tgo, RULES["TGO.b"], 0.16),
         KitEdgeLimit("tgo_gate", "TGO.d", "ThickGateOx vs kit gate", "Gate", *tgo, RULES["TGO.d"], 0.0),
         KitEdgeLimit("act_nwell", "NW.d1.dig", "hv N+Activ vs kit NWell", "NWell", *act, RULES["NW.d1.dig"], 0.61),
@@ -176,7 +176,8 @@ def _kit_limits():
         KitEdgeLimit("act_psd", "pSD.d", "hv N+Activ vs kit pSD", "pSD", *act, RULES["pSD.d"], 0.34),
         KitEdgeLimit("act_act", "Act.b", "hv Activ vs kit Activ", "Activ", *act, RULES["Act.b"], 0.10),
         KitEdgeLimit("psd_nact", "pSD.d", "pSD vs kit N+Activ in PWell", "NAct_PWell", *psd, RULES["pSD.d"], 0.07),
-        KitEdgeLimit("psd_psd", "pSD.b", "pSD vs kit pSD", "pSD", *psd, RULES["pSD.b"], 0.61),
+        KitEdgeLimit("psd_psd", "pSD.b", "pSD vs kit pSD (off the VSS-rail strip)", "pSD_off_rails", *psd,
+                     RULES["pSD.b"], 0.47),
         KitEdgeLimit("nw_nwell", "NW.b1", "3.3 V NWell vs kit 1.2 V NWell", "NWell", *nw, RULES["NW.b1"], 2.09),
     )
 

@@ -16,7 +16,7 @@ module coral_ls_up_xc_x1 (
 );
   buf (X, A);
   specify
-    (A => X) = (0.455, 0.672);
+    (A => X) = (0.452, 0.669);
   endspecify
 endmodule
 `endcelldefine

@@ -32,10 +32,14 @@ class Measured:
 
 def _kit_regions(ly: db.Layout, cell: db.Cell) -> dict:
     """Kit layers of one cell, merged, in its own coordinates; 'NAct_PWell' is N+ Activ
-    outside NWell and pSD (an nmos or a substrate-side N+ region), 'Gate' GatPoly over Activ."""
+    outside NWell and pSD (an nmos or a substrate-side N+ region), 'Gate' GatPoly over Activ,
+    'pSD_off_rails' pSD without the strip over the VSS rail (the template draws the same strip:
+    the two merge, so the kit's strip reaching past its edge makes no space to ours)."""
     r = {name: db.Region(cell.begin_shapes_rec(ly.layer(*LAYERS[name]))).merged()
          for name in ("Activ", "NWell", "pSD", "GatPoly")}
     r["NAct_PWell"] = r["Activ"] - r["NWell"] - r["pSD"]
+    strip = to_dbu(T.psd_rail_half)
+    r["pSD_off_rails"] = r["pSD"] - db.Region(db.Box(-FAR, -strip, cell.bbox().right + FAR, strip))
     r["Gate"] = r["GatPoly"] & r["Activ"]
     return r
 
