@@ -5,15 +5,11 @@
 - One layout holds every coral cell (R0 and MY) between every kit stdcell (R0 below, MX above,
   left and right) and beside every coral cell; one kit DRC run (--no_density) and our NW.b1
   check find nothing on it.
-- Each edge keep-out cut by one grid step (0.005 um) in a copy makes that test fail.
+- Each edge keep-out cut by one grid step (0.005 um) fails that layout: the keepout_* faults
+  of coral.signoff.faults, planted per the cell table and run by tests/test_faults.py.
 """
-import pytest
-
-from coral import cells
-from coral.signoff import abutment, drc, faults, kit_neighbours, nwb1, template_qa
-from coral.tech import KIT_EDGE_LIMITS
-
-KEEPOUT_CASES = [(c.name, f) for c in cells.cells() for f in c.faults if f in faults.KEEPOUT_FAULTS]
+from coral.signoff import abutment, drc, faults, kit_neighbours, nwb1
+from coral.tech import EDGE_KEEPOUTS, KIT_EDGE_LIMITS
 
 
 def test_kit_edge_limits_are_what_the_kit_requires(pdk):
@@ -24,28 +20,16 @@ def test_kit_edge_limits_are_what_the_kit_requires(pdk):
     assert not wrong, "\n".join(wrong)
 
 
-def _abutment_verdict(gds, run_dir):
-    result = drc.run_drc(gds, run_dir / "drc")
-    wells = nwb1.check_gds(gds)
-    return result, wells
-
-
 def test_every_kit_cell_beside_every_coral_cell(gds_dir, run_dir):
     gds = abutment.build(run_dir, gds_dir=gds_dir)
-    result, wells = _abutment_verdict(gds, run_dir)
+    result = drc.run_drc(gds, run_dir / "drc")
     assert result.clean, result.summary()
+    wells = nwb1.check_gds(gds)
     assert wells.clean, wells.summary()
 
 
-def test_every_cell_has_each_keepout_fault_somewhere():
-    planted = {f for _, f in KEEPOUT_CASES}
-    assert planted == set(faults.KEEPOUT_FAULTS), f"keep-out faults planted on no cell: {set(faults.KEEPOUT_FAULTS) - planted}"
-
-
-@pytest.mark.parametrize("cell, fault", KEEPOUT_CASES)
-def test_keepout_cut_by_one_grid_step_fails(gds_dir, run_dir, cell, fault):
-    damaged = faults.plant(fault, cell, gds_dir, run_dir / "gds")
-    assert not template_qa.check_gds(damaged).passed, f"template QA passed {fault} on {cell}"
-    gds = abutment.build(run_dir, [cell], damaged.parent)
-    result, wells = _abutment_verdict(gds, run_dir)
-    assert not (result.clean and wells.clean), f"{fault} on {cell} passed the abutment layout"
+def test_every_keepout_is_cut_on_some_cell():
+    planted = {f for _, f in faults.pairs() if f in faults.KEEPOUT_FAULTS}
+    assert set(faults.KEEPOUT_FAULTS.values()) == set(EDGE_KEEPOUTS)
+    assert planted == set(faults.KEEPOUT_FAULTS), \
+        f"keep-out faults planted on no cell: {sorted(set(faults.KEEPOUT_FAULTS) - planted)}"

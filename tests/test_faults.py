@@ -4,7 +4,7 @@ names for it must catch it."""
 import pytest
 
 from coral import cells
-from coral.signoff import arrays, drc, extract, faults, libcheck, lvs, nwb1, template_qa
+from coral.signoff import abutment, arrays, drc, extract, faults, libcheck, lvs, nwb1, template_qa
 from coral.sim import bench
 from coral.sim.ngspice import SimError
 from coral.views import lef, liberty
@@ -70,8 +70,14 @@ def _liberty(cell, fault, damaged, run_dir, gds_dir):
     assert not check.ok, "re-simulated arc agrees with a halved table entry"
 
 
+def _abutment(cell, fault, damaged, run_dir, gds_dir):
+    gds = abutment.build(run_dir, [cell], damaged.parent)
+    result, wells = drc.run_drc(gds, run_dir / "drc"), nwb1.check_gds(gds)
+    assert not (result.clean and wells.clean), "the abutment layout passed a damaged cell"
+
+
 CHECKS = {"drc": _drc, "lvs": _lvs, "sim": _sim, "nwb1": _nwb1, "template_qa": _template_qa,
-          "lef": _lef, "liberty": _liberty}
+          "lef": _lef, "liberty": _liberty, "abutment": _abutment}
 
 
 def test_every_step_has_a_check_and_every_table_fault_is_known():

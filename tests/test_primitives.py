@@ -6,10 +6,10 @@ import sys
 import pytest
 
 from coral.primitives.mos_stack import MosStack
-from coral.primitives.frame import frame_width, hv_nwell_box
+from coral.primitives.frame import frame_width, hv_nwell_box, tgo_box
 from coral.primitives.contacts import tie_row
 from coral import cells
-from coral.tech import rule, TEMPLATE
+from coral.tech import keepout, rule, TEMPLATE
 
 from conftest import ROOT
 
@@ -39,8 +39,19 @@ def test_mos_stack_geometry_follows_contact_rules():
 def test_frame_rejects_bad_width():
     with pytest.raises(ValueError, match=r"sites=0 must be a whole number >= 1"):
         frame_width(0)
-    with pytest.raises(ValueError, match=r"below NW.a 0.62"):
+    with pytest.raises(ValueError, match=r"between the 2.09 um edge keep-outs, below NW.a 0.62"):
         hv_nwell_box(frame_width(9))
+    with pytest.raises(ValueError, match=r"between the 0.43 um edge keep-outs, below TGO.f 0.86"):
+        tgo_box(frame_width(3))
+
+
+def test_keepouts_are_the_largest_of_their_limits_on_the_grid():
+    from coral.tech import EDGE_KEEPOUTS, on_grid
+    for ko in EDGE_KEEPOUTS.values():
+        assert on_grid(ko.um) and ko.um == max(lim.um for lim in ko.limits) and ko.binding.um == ko.um
+    assert keepout("hv Activ") >= keepout("ThickGateOx") + rule("TGO.a")
+    with pytest.raises(KeyError, match=r"unknown edge keep-out 'Metal9'; known: ThickGateOx"):
+        keepout("Metal9")
 
 
 def test_tie_row_rejects_narrow_activ():
@@ -57,7 +68,7 @@ def test_unknown_cell_is_named():
 
 
 def test_build_cli_writes_nothing_for_unknown_cell(tmp_path):
-    proc = subprocess.run([sys.executable, "-m", "coral.build", "coral_tap_dh", "coral_nope",
+    proc = subprocess.run([sys.executable, "-m", "coral.build", cells.names()[0], "coral_nope",
                            "--out", str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
     assert proc.returncode != 0
     assert "unknown cell 'coral_nope'" in proc.stderr

@@ -159,8 +159,11 @@ class Cell:
 
 
 CELLS = (
+    # each edge keep-out is cut (keepout_*) on a cell that sits right at it: the tap's
+    # ThickGateOx and island; the shifter's margin devices; pSD, which no cell brings near an
+    # edge, is planted on the tap
     Cell("coral_tap_dh", "coral.cells.tap_dh", TAP,
-         faults=TEMPLATE_FAULTS + ("hv_tie_removed",)),
+         faults=TEMPLATE_FAULTS + ("hv_tie_removed", "keepout_tgo", "keepout_psd", "keepout_nwell")),
     Cell("coral_ls_up_xc_x1", "coral.cells.ls_up_xc_x1", UP,
          pins=(Pin("A", "input", "VDD"), Pin("X", "output", "VDDH")),
          function=(("X", "A"),),
@@ -168,7 +171,7 @@ CELLS = (
          corners=("typ", "slow"),
          faults=TEMPLATE_FAULTS + ("spacing_cut", "contact_removed", "input_swapped", "inner_node_cut",
                                    "hv_tie_removed", "nwell_gap", "lef_pin_moved",
-                                   "liberty_delay_halved")),
+                                   "liberty_delay_halved", "keepout_hv_activ")),
 )
 
 def _cdl_devices(path: Path, name: str) -> list:

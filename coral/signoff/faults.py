@@ -24,10 +24,17 @@ A fault that finds no target raises FaultError (it never passes silently).
     vddh_on_rail          the VDDH Metal3 track moved onto the middle rail    template_qa
     lef_pin_moved         the first RECT of the first signal pin moved 1 um   lef
     liberty_delay_halved  one cell_rise entry halved                          liberty
+    keepout_tgo           an edge keep-out (coral/tech.py EDGE_KEEPOUTS) cut  template_qa, abutment
+    keepout_hv_activ      by one grid step on the left edge: the shapes that
+    keepout_psd           sit right at it grow 0.005 um toward the edge, or
+    keepout_nwell         (no shape there) a minimum-width one is planted
+                          0.005 um inside it over the keep-out's band
 
 Steps: drc (kit DRC, cell in context), lvs (kit LVS in context), sim (extraction, vectors
 against the Verilog model), nwb1 (our NW.b1 check in context), template_qa, lef (LEF pin
-check), liberty (compare with the committed library and re-simulate the arc).
+check), liberty (compare with the committed library and re-simulate the arc), abutment (kit
+DRC and NW.b1 on the cell beside every kit stdcell and every coral cell:
+coral.signoff.abutment).
 """
 import re
 import shutil
@@ -39,12 +46,12 @@ import klayout.db as db
 
 from coral import cells
 from coral.cells.table import SUPPLIES
-from coral.tech import LAYERS, TEMPLATE as T, to_dbu
+from coral.tech import EDGE_KEEPOUTS, GRID, LAYERS, RULES, TEMPLATE as T, to_dbu
 
 REPO = Path(__file__).resolve().parents[2]
 GDS_DIR = REPO / "build" / "gds"
 VIEWS_DIR = REPO / "views"
-STEPS = ("drc", "lvs", "sim", "nwb1", "template_qa", "lef", "liberty")
+STEPS = ("drc", "lvs", "sim", "nwb1", "template_qa", "lef", "liberty", "abutment")
 METALS = ("Metal1", "Metal2", "Metal3")
 SPACING_CUT_GAP = 0.10      # um: well under M1.b (0.18)
 SPACING_CUT_WINDOW = 1.0    # um above the rail in which the pulled shape is looked for
@@ -344,6 +351,39 @@ def vddh_on_rail(cell, gds_dir, out_dir):
     return _save(ly, c, gds_dir, out_dir)
 
 
+KEEPOUT_FAULTS = {"keepout_tgo": "ThickGateOx", "keepout_hv_activ": "hv Activ",
+                  "keepout_psd": "pSD", "keepout_nwell": "3.3 V NWell"}
+# the width of a shape planted where a cell has none at the keep-out (the layer's minimum)
+_MIN_WIDTH_RULE = {"ThickGateOx": "TGO.f", "Activ": "Act.a", "pSD": "pSD.a", "NWell": "NW.a"}
+
+
+def _keepout_cut(fault, cell, gds_dir, out_dir):
+    """Cut an edge keep-out by one grid step on the cell's left edge.  Shapes of its layer that
+    sit right at the keep-out (the cell is as small as the rules allow there) grow GRID toward
+    the edge; where none does, a minimum-width shape goes GRID inside the keep-out over the
+    keep-out's whole band (so it meets the worst kit cell, which the band was measured over)."""
+    ko = EDGE_KEEPOUTS[KEEPOUT_FAULTS[fault]]
+    ly, c = _load(gds_dir, _entry(cell).name)
+    li = _layer(ly, ko.layer)
+    d, y0, y1, step = to_dbu(ko.um), to_dbu(ko.y0), to_dbu(ko.y1), to_dbu(GRID)
+    band = db.Region(db.Box(-c.bbox().width(), y0, 2 * c.bbox().width(), y1))
+    near = [p.bbox() for p in (db.Region(c.shapes(li)).merged() & band).each() if p.bbox().left < d + step]
+    if any(b.left < d for b in near):
+        raise FaultError(f"{c.name}: {ko.name} is already inside its {ko.um} um keep-out")
+    planted = ([db.Box(d - step, b.bottom, d, b.top) for b in near] if near else
+               [db.Box(d - step, y0, d - step + to_dbu(RULES[_MIN_WIDTH_RULE[ko.layer]]), y1)])
+    for b in planted:
+        c.shapes(li).insert(b)
+    return _save(ly, c, gds_dir, out_dir)
+
+
+def _keepout_fault(fault):
+    def plant(cell, gds_dir, out_dir):
+        return _keepout_cut(fault, cell, gds_dir, out_dir)
+    plant.__name__ = fault
+    return plant
+
+
 # --- view faults ------------------------------------------------------------------------------
 
 def lef_pin_moved(cell, lef: Path, out_dir, dx=1.0):
@@ -412,6 +452,7 @@ FAULTS = {f.name: f for f in (
     Fault("vddh_on_rail", vddh_on_rail, "gds", ("template_qa",)),
     Fault("lef_pin_moved", lef_pin_moved, "lef", ("lef",)),
     Fault("liberty_delay_halved", liberty_delay_halved, "liberty", ("liberty",)),
+    *(Fault(name, _keepout_fault(name), "gds", ("template_qa", "abutment")) for name in KEEPOUT_FAULTS),
 )}
 for _f in FAULTS.values():
     for _steps in (_f.caught_by, *_f.by_kind.values()):
