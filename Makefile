@@ -65,7 +65,9 @@ views: lef lib verilog
 pictures:
 	@mkdir -p build/pictures
 	@cells=$$($(PY) -m coral.cells) || exit 2; \
-	for c in $$cells; do $(PY) -m coral.views.picture build/gds/$$c.gds build/pictures/$$c.png || exit 1; done
+	for c in $$cells; do $(PY) -m coral.views.picture build/gds/$$c.gds build/pictures/$$c.png || exit 1; done; \
+	cells=$$($(PY) -m coral.cells --tapless) || exit 2; \
+	for c in $$cells; do $(PY) -m coral.views.picture --abutment $$c build/pictures/abutment_$$c.png || exit 1; done
 
 # --- the routed block -------------------------------------------------------------------
 block:

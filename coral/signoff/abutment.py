@@ -107,6 +107,27 @@ def build(run_dir, coral_cells=None, gds_dir: Path = GDS_DIR, kit_cells=None,
     return path
 
 
+def neighbours(cell: str, left: str, right: str, run_dir, gds_dir: Path = GDS_DIR):
+    """A small layout for a picture: kit cell `left` | `cell` | kit cell `right` (kit cells R0
+    below, MX above).  Returns (gds path, x of the coral cell, its width) in um."""
+    table.get(cell)
+    ly = db.Layout()
+    ly.dbu = 0.001
+    kit_gds = kit.stdcell_gds()
+    ours = import_cell(ly, Path(gds_dir) / f"{cell}.gds", cell)
+    top = ly.create_cell(f"{cell}_neighbours")
+    row = _Row(top, 0)
+    row.kit_pair(import_cell(ly, kit_gds, left))
+    x0 = row.x
+    row.coral(ours, "R0")
+    row.kit_pair(import_cell(ly, kit_gds, right))
+    path = Path(run_dir) / f"{top.name}.gds"
+    opts = db.SaveLayoutOptions()
+    opts.select_cell(top.cell_index())
+    ly.write(str(path), opts)
+    return path, x0 * ly.dbu, prboundary(ours).width() * ly.dbu
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="build the all-kit-cells abutment layout")
     ap.add_argument("--run-dir", required=True)

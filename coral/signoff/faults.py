@@ -452,7 +452,9 @@ FAULTS = {f.name: f for f in (
     Fault("vddh_on_rail", vddh_on_rail, "gds", ("template_qa",)),
     Fault("lef_pin_moved", lef_pin_moved, "lef", ("lef",)),
     Fault("liberty_delay_halved", liberty_delay_halved, "liberty", ("liberty",)),
-    *(Fault(name, _keepout_fault(name), "gds", ("template_qa", "abutment")) for name in KEEPOUT_FAULTS),
+    # the abutment layout must report the rule that sets the keep-out (it is tight)
+    *(Fault(name, _keepout_fault(name), "gds", ("template_qa", "abutment"),
+            rule=EDGE_KEEPOUTS[ko].binding.rule) for name, ko in KEEPOUT_FAULTS.items()),
 )}
 for _f in FAULTS.values():
     for _steps in (_f.caught_by, *_f.by_kind.values()):

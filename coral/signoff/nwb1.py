@@ -60,7 +60,14 @@ class NwResult:
         return not self.violations
 
     def summary(self) -> str:
-        nets = ", ".join(f"{n.describe()}:{n.region.count()}" for n in self.nets)
+        # nets by supply: "VDDH: 3 nets, 5 polygons" (a large layout has hundreds of islands)
+        by_name = {}
+        for n in self.nets:
+            count = by_name.setdefault(n.describe(), [0, 0])
+            count[0] += 1
+            count[1] += n.region.count()
+        nets = ", ".join(f"{name}: {k} net{'s' * (k != 1)}, {p} polygon{'s' * (p != 1)}"
+                         for name, (k, p) in by_name.items())
         head = (f"NW.b1 {self.topcell}: {len(self.violations)} violation(s), NWell nets [{nets}], "
                 f"{self.seconds:.1f} s")
         rows = [f"  {v.rule} at {v.where}: {v.message}" for v in self.violations[:50]]
