@@ -32,6 +32,18 @@ def pin(cell: db.Cell, metal: str, net: str, x0, y0, x1, y1):
     label(cell, metal, net, (x0 + x1) / 2, (y0 + y1) / 2)
 
 
+def texts(cell: db.Cell, layer_index: int):
+    """[(string, point in dbu)] of every text on a layer, through the hierarchy."""
+    out = []
+    it = cell.begin_shapes_rec(layer_index)
+    while not it.at_end():
+        if it.shape().is_text():
+            t = it.shape().text.transformed(it.trans())
+            out.append((t.string, t.position()))
+        it.next()
+    return out
+
+
 def cont_count(length: float, enclosure: float) -> int:
     """How many Cont fit along `length` with `enclosure` at both ends (Cnt.a size, Cnt.b space)."""
     a, b = rule("Cnt.a"), rule("Cnt.b")

@@ -15,26 +15,26 @@ def frame_width(sites: int) -> float:
     return snap(sites * T.site_w)
 
 
-def hv_nwell_box(width: float):
-    """(x0, y0, x1, y1) of the 3.3 V NWell island of a cell `width` um wide: the "3.3 V NWell"
-    edge keep-out from both edges."""
-    inset = keepout("3.3 V NWell")
+def _inset_box(width: float, keepout_name: str, min_width_rule: str, y0: float, y1: float, what: str):
+    """(x0, y0, x1, y1): the band y0..y1 with the edge keep-out `keepout_name` from both edges;
+    a clear error when what is left is narrower than the layer's minimum width."""
+    inset = keepout(keepout_name)
     x0, x1 = inset, snap(width - inset)
-    if x1 - x0 < rule("NW.a") - 1e-9:
-        raise ValueError(f"frame: {width} um leaves a 3.3 V NWell of {x1 - x0:.2f} um between the "
-                         f"{inset} um edge keep-outs, below NW.a {rule('NW.a')} um")
-    return x0, T.nw_hv_y0, x1, T.nw_hv_y1
+    if x1 - x0 < rule(min_width_rule) - 1e-9:
+        raise ValueError(f"frame: {width} um leaves a {what} of {x1 - x0:.2f} um between the "
+                         f"{inset} um edge keep-outs, below {min_width_rule} {rule(min_width_rule)} um")
+    return x0, y0, x1, y1
+
+
+def hv_nwell_box(width: float):
+    """The 3.3 V NWell island of a cell `width` um wide."""
+    return _inset_box(width, "3.3 V NWell", "NW.a", T.nw_hv_y0, T.nw_hv_y1, "3.3 V NWell")
 
 
 def tgo_box(width: float):
-    """(x0, y0, x1, y1) of the upper half's ThickGateOx: the "ThickGateOx" edge keep-out from
-    both edges, so kit Activ beside it keeps TGO.b and a coral neighbour's ThickGateOx TGO.e."""
-    inset = keepout("ThickGateOx")
-    x0, x1 = inset, snap(width - inset)
-    if x1 - x0 < rule("TGO.f") - 1e-9:
-        raise ValueError(f"frame: {width} um leaves a ThickGateOx of {x1 - x0:.2f} um between the "
-                         f"{inset} um edge keep-outs, below TGO.f {rule('TGO.f')} um")
-    return x0, T.tgo_y0, x1, T.tgo_y1
+    """The upper half's ThickGateOx: kit Activ beside it keeps TGO.b, a coral neighbour's
+    ThickGateOx TGO.e."""
+    return _inset_box(width, "ThickGateOx", "TGO.f", T.tgo_y0, T.tgo_y1, "ThickGateOx")
 
 
 def draw_frame(cell: db.Cell, sites: int, hv_well: bool = True):

@@ -46,6 +46,7 @@ import klayout.db as db
 
 from coral import cells
 from coral.cells.table import SUPPLIES
+from coral.primitives.draw import texts
 from coral.tech import EDGE_KEEPOUTS, GRID, LAYERS, RULES, TEMPLATE as T, to_dbu
 
 REPO = Path(__file__).resolve().parents[2]
@@ -105,14 +106,7 @@ def _metal(cell, m) -> db.Region:
 
 def _texts(cell, name):
     """[(string, point)] of a text layer."""
-    out = []
-    it = cell.begin_shapes_rec(_layer(cell.layout(), name))
-    while not it.at_end():
-        if it.shape().is_text():
-            t = it.shape().text.transformed(it.trans())
-            out.append((t.string, t.position()))
-        it.next()
-    return out
+    return texts(cell, _layer(cell.layout(), name))
 
 
 def _boxes(poly: db.Polygon):

@@ -15,6 +15,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
+from coral.primitives.draw import texts
 from coral.signoff.arrays import read_top
 from coral.signoff.nwb1 import flat_copy
 from coral.tech import EDGE_KEEPOUTS, LAYERS, TEMPLATE as T, keepout, to_dbu
@@ -58,15 +59,7 @@ class _Cell:
 
     def texts(self, name):
         """[(text, point)] of a text layer."""
-        out = []
-        it = self.top.begin_shapes_rec(self.ly.layer(*LAYERS[name]))
-        while not it.at_end():
-            shape = it.shape()
-            if shape.is_text():
-                t = shape.text.transformed(it.trans())
-                out.append((t.string, t.position()))
-            it.next()
-        return out
+        return texts(self.top, self.ly.layer(*LAYERS[name]))
 
 
 def _covers(region: db.Region, box: db.Box) -> bool:

@@ -18,6 +18,7 @@ from pathlib import Path
 import klayout.db as db
 
 from coral import cells, kit
+from coral.primitives.draw import texts
 from coral.tech import LAYERS, LIB_NAME, SITE_NAME, TEMPLATE
 
 REPO = Path(__file__).resolve().parents[2]
@@ -51,25 +52,14 @@ def _rects(region: db.Region):
     return sorted(rects)
 
 
-def _texts(cell: db.Cell, layer_index: int):
-    out = []
-    it = cell.begin_shapes_rec(layer_index)
-    while not it.at_end():
-        if it.shape().is_text():
-            t = it.shape().text.transformed(it.trans())
-            out.append((t.string, t.position()))
-        it.next()
-    return out
-
-
 def cell_pins(ly: db.Layout, cell: db.Cell) -> dict:
     """{pin name: {metal: Region}} from pin shapes, named by the labels inside them."""
     pins = {}
     for m in METALS:
         shapes = db.Region(cell.begin_shapes_rec(ly.layer(*LAYERS[m + ".pin"]))).merged()
-        texts = _texts(cell, ly.layer(*LAYERS[m + ".text"]))
+        labels = texts(cell, ly.layer(*LAYERS[m + ".text"]))
         for poly in shapes.each():
-            names = sorted({t for t, p in texts if poly.inside(p) or db.Region(poly).interacting(
+            names = sorted({t for t, p in labels if poly.inside(p) or db.Region(poly).interacting(
                 db.Region(db.Box(p, p).enlarged(1, 1))).count()})
             if len(names) != 1:
                 raise LefError(f"{cell.name}: {m} pin shape {poly.bbox().to_dtype(ly.dbu)} has labels {names}; need exactly one")
