@@ -5,8 +5,10 @@ N1 (gate A) and N2 (gate AN) pull NB and N low; cross-coupled hv pmos P1 (gate N
 P2 (gate NB -> N) on VDDH; hv output inverter NB -> X on VDDH.  X follows A.
 
 Floor plan of the upper half (x grows to the right):
-  left margin : N2, tall, VSS outside, drain N inside    (no NWell within 2.03 um of an edge)
-  3.3 V NWell : NWell tie, then one stack N |P2| VDDH |PO| X |PO| VDDH |P1| NB
+  left margin : N2, tall, VSS outside, drain N inside; its Activ right at the "hv Activ"
+                edge keep-out (0.70 um), so the cell is no wider than the keep-outs force
+  3.3 V NWell : NW.d1.dig past the margin drains (inside the "3.3 V NWell" keep-out box);
+                NWell tie, then one stack N |P2| VDDH |PO| X |PO| VDDH |P1| NB
   under it    : NO in the nmos band, its gate the left PO gate, X on Metal2 up to PO
   right margin: N1, tall, drain NB inside, VSS outside
 Lower half: the lv inverter; A runs right to N1's gate, AN left to N2's gate (poly of the
