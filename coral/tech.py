@@ -229,6 +229,8 @@ def keepout(name: str) -> float:
     if name not in EDGE_KEEPOUTS:
         raise KeyError(f"unknown edge keep-out {name!r}; known: {', '.join(EDGE_KEEPOUTS)}")
     return EDGE_KEEPOUTS[name].um
+
+
 SITE_NAME = "coral_dh_site"
 LIB_NAME = "coral_sg13g2"
 
