@@ -2,7 +2,7 @@
 #   make            set up, build the cells and the views (the library)
 #   make test       every sign-off step as tests (what .ci/run calls)
 # One step on one cell:  make drc CELL=<cell>  (also lvs, nwb1, qa, originality, extract,
-# sim CORNER=slow).  Without CELL a step runs on every cell of the cell table it applies to
+# sim CORNER=slow, ranges, clamp).  Without CELL a step runs on every cell of the cell table it applies to
 # (coral/cells/table.py; `python -m coral.cells` lists them), goes on past a failing cell and
 # fails at the end.  A CELL the step does not take (unknown, or e.g. `sim` of a cell that is
 # not characterised) stops with the list of the cells it does take.
@@ -11,7 +11,7 @@ PY      := .venv/bin/python
 CELL    ?=
 CORNER  ?= typ
 
-.PHONY: all setup cells drc lvs nwb1 qa originality extract sim lib lef verilog views pictures \
+.PHONY: all setup cells drc lvs nwb1 qa originality extract sim ranges clamp lib lef verilog views pictures \
         block test clean
 
 all: setup cells views pictures
@@ -44,6 +44,14 @@ extract:
 sim:
 	$(call each,--characterised,$(EXTRACT) && $(PY) -m coral.sim.bench $$c build/extract/$$c/$$c.spice \
 	    --corner $(CORNER) --run-dir build/run/$$c/sim_$(CORNER) --verilog views/coral_sg13g2.v)
+# the Liberty voltage ranges of each shifter, every process section at -40 and 125 C
+ranges:
+	$(call each,--kind LH --kind HL --characterised,$(EXTRACT) && $(PY) -m coral.sim.ranges $$c \
+	    build/extract/$$c/$$c.spice --run-dir build/run/$$c/ranges)
+# each isolation cell with its enable on: the data input swept over its whole swing
+clamp:
+	$(call each,--kind isolation --characterised,$(EXTRACT) && $(PY) -m coral.sim.bench $$c \
+	    build/extract/$$c/$$c.spice --corner $(CORNER) --run-dir build/run/$$c/clamp_$(CORNER) --clamp)
 
 # --- views ------------------------------------------------------------------------------
 # Liberty: one library per corner of the table, every characterised cell extracted first

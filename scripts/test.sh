@@ -6,10 +6,26 @@ cd "$(dirname "$0")/.."
 workers=$(nproc)
 export TMPDIR=${TMPDIR:-/tmp}        # Yosys' abc hangs on long TMPDIR paths
 echo "[test] pytest with $workers workers"
-# the routed block is the longest test: list it first so a worker starts it at once
-.venv/bin/python -m pytest -n "$workers" --dist worksteal -p no:cacheprovider -ra \
-    tests/test_block.py tests
+# Stage 1: the central cells (cell table `central`) and every test that names no cell (the
+# routed block among them); stage 2, the further cells, only once stage 1 passed.
+# The routed block is the longest test: list it first so a worker starts it at once.
+run_stage() {
+  CORAL_STAGE=$1 .venv/bin/python -m pytest -n "$workers" --dist worksteal -p no:cacheprovider -ra \
+      tests/test_block.py tests
+}
+echo "[test] stage 1: central cells ($(.venv/bin/python -m coral.cells --central | tr '\n' ' '))and the block"
+run_stage central
 rc=$?
+further=$(.venv/bin/python -m coral.cells --further)
+if [ $rc -ne 0 ]; then
+  echo "[test] stage 1 failed: the further cells are not signed off"
+elif [ -z "$further" ]; then
+  echo "[test] stage 2: no further cells in the cell table"
+else
+  echo "[test] stage 2: further cells ($(echo $further | tr '\n' ' '))"
+  run_stage further
+  rc=$?
+fi
 echo
 .venv/bin/python -m coral.report
 echo

@@ -1,5 +1,10 @@
 """Shared fixtures: the kit (a machine without it fails with 'nokit'), built cells, and one
-run folder per xdist worker so concurrent DRC/LVS/ngspice runs never share files."""
+run folder per xdist worker so concurrent DRC/LVS/ngspice runs never share files.
+
+Stages (scripts/test.sh): CORAL_STAGE=central runs every test that names no cell and every
+test of a central cell (the cell table's `central` flag: the mission's central set); then
+CORAL_STAGE=further runs the tests of the other cells, only once the central stage passed.
+Without CORAL_STAGE everything runs.  A test "of a cell" has a `cell` parameter."""
 import os
 from pathlib import Path
 
@@ -12,8 +17,43 @@ CASES = Path(__file__).parent / "cases"
 FIXTURES = Path(__file__).parent / "fixtures"
 
 
+STAGES = ("central", "further")
+
+
+def _stage():
+    stage = os.environ.get("CORAL_STAGE", "")
+    if stage and stage not in STAGES:
+        raise pytest.UsageError(f"CORAL_STAGE={stage!r}: one of {', '.join(STAGES)} (or unset: every test)")
+    return stage
+
+
 def pytest_configure(config):
     config.addinivalue_line("markers", "slow_flow: runs the OpenROAD block")
+    _stage()
+
+
+def pytest_collection_modifyitems(config, items):
+    stage = _stage()
+    if not stage:
+        return
+    from coral import cells
+    central = set(cells.central())
+    keep, drop = [], []
+    for item in items:
+        callspec = getattr(item, "callspec", None)
+        cell = callspec.params.get("cell") if callspec else None
+        wanted = (cell is None or cell in central) if stage == "central" else (cell is not None and cell not in central)
+        (keep if wanted else drop).append(item)
+    if drop:
+        config.hook.pytest_deselected(items=drop)
+    items[:] = keep
+
+
+@pytest.fixture(scope="session")
+def stage_cells():
+    """The cells signed off so far: the central set in the central stage, else every cell."""
+    from coral import cells
+    return cells.central() if _stage() == "central" else cells.names()
 
 
 @pytest.fixture(scope="session")

@@ -2,12 +2,15 @@
 
 - The template's kit edge limits (coral/tech.py KIT_EDGE_LIMITS) equal what the kit's
   sg13g2_stdcell.gds requires, measured again here: not looser, not tighter.
-- One layout holds every coral cell (R0 and MY) between every kit stdcell (R0 below, MX above,
-  left and right) and beside every coral cell; one kit DRC run (--no_density) and our NW.b1
-  check find nothing on it.
+- For each coral cell, one layout holds it (R0 and MY) between every kit stdcell (R0 below, MX
+  above, left and right) and beside every coral cell signed off so far; one kit DRC run
+  (--no_density) and our NW.b1 check find nothing on it.
 - Each edge keep-out cut by one grid step (0.005 um) fails that layout: the keepout_* faults
   of coral.signoff.faults, planted per the cell table and run by tests/test_faults.py.
 """
+import pytest
+
+from coral import cells
 from coral.signoff import abutment, drc, faults, kit_neighbours, nwb1
 from coral.tech import EDGE_KEEPOUTS, KIT_EDGE_LIMITS
 
@@ -20,8 +23,9 @@ def test_kit_edge_limits_are_what_the_kit_requires(pdk):
     assert not wrong, "\n".join(wrong)
 
 
-def test_every_kit_cell_beside_every_coral_cell(gds_dir, run_dir):
-    gds = abutment.build(run_dir, gds_dir=gds_dir)
+@pytest.mark.parametrize("cell", cells.names())
+def test_every_kit_cell_and_every_coral_cell_beside(gds_dir, run_dir, cell, stage_cells):
+    gds = abutment.build(run_dir, [cell], gds_dir=gds_dir, partners=stage_cells)
     result = drc.run_drc(gds, run_dir / "drc")
     assert result.clean, result.summary()
     wells = nwb1.check_gds(gds)

@@ -1,7 +1,9 @@
 """Every characterised cell of the table works after extraction: at each of its corners its
-sampled output equals the Verilog model's for the same vectors; its figures are reported, and
-an up-shifter's beside the kit's LevelUp measured on the same bench: any figure worse than the
-kit's must be a row of UNMET.md."""
+sampled output equals the Verilog model's for the same vectors; its figures are reported,
+a shifter's beside the kit's shifter of its kind measured on the same bench, and a cell's
+`below` goals against its reference cell: any figure worse than its goal must be a row of
+UNMET.md.  Each isolation cell clamps: enable on, data input swept 0..rail, the output stays
+below 10 % of its rail."""
 import pytest
 
 from coral import cells, report
@@ -12,34 +14,45 @@ from coral.views.liberty import cell_area
 from conftest import ROOT
 
 CELL_CORNERS = [(c.name, k) for c in cells.cells() if c.characterised for k in c.corners]
+ISOLATION_CORNERS = [(c.name, k) for c in cells.cells() if c.is_isolation and c.characterised for k in c.corners]
+
+
+def _extracted(gds_dir, run_dir, cell):
+    return extract.extract(gds_dir / f"{cell}.gds", cell, run_dir / f"ext_{cell}", cells.get(cell).cdl)
 
 
 @pytest.mark.parametrize("cell,corner", CELL_CORNERS)
 def test_extracted_cell_matches_verilog_and_reports(gds_dir, run_dir, cell, corner):
-    extracted = extract.extract(gds_dir / f"{cell}.gds", cell, run_dir / "ext", cells.get(cell).cdl)
+    c = cells.get(cell)
+    extracted = _extracted(gds_dir, run_dir, cell)
     spice_bits = bench.vectors(cell, extracted, corner, run_dir / "vectors")
     model_bits = bench.verilog_vectors(cell, ROOT / "views" / "coral_sg13g2.v", run_dir / "icarus")
+    assert model_bits == bench.expected(cell), "the Verilog model does not follow the table's function"
     assert spice_bits == model_bits, f"ngspice {spice_bits}\nIcarus  {model_bits}"
-    figures = _figures(cell, corner, extracted, cell_area(cell, gds_dir), run_dir / "measure")
+    figures = report.figures_of(bench.measure(cell, extracted, corner, run_dir / "measure"),
+                                cell_area(cell, gds_dir), cell)
     report.save(cell, corner, figures)
-    if not report.compared_with_kit(cell):
-        return
-    # the kit's LevelUp, extracted and measured on the same bench
-    kit = _figures(cell, corner, kitref.levelup_netlist(run_dir / "kit", cell),
-                   report.KIT_LEVELUP["area_um2"], run_dir / "kit_measure", subckt=kitref.KIT_CELL)
-    report.save(kitref.KIT_CELL, corner, dict(kit, cell=f"{kitref.KIT_CELL} (kit)"))
-    # slower, larger or hungrier than the kit's cell is allowed only as a row of UNMET.md
-    unlisted = [k for k in report.goal_misses(cell, figures, kit) if not report.listed_unmet(k)]
-    assert not unlisted, f"worse than {kitref.KIT_CELL} and not in UNMET.md: {unlisted}\nours {figures}\nkit {kit}"
+    misses = []
+    if c.is_shifter:
+        # the kit's shifter of the same kind on the same bench
+        name, netlist = kitref.netlist(run_dir / "kit", c)
+        kit = report.figures_of(bench.measure(c, netlist, corner, run_dir / "kit_measure", subckt=name),
+                                kitref.footprint_um2(name), name + report.KIT_SUFFIX)
+        report.save(name, corner, kit)
+        misses += report.kit_misses(c, figures, kit)
+    for goal in c.below:
+        ref_net = _extracted(gds_dir, run_dir, goal.reference)
+        ref = report.figures_of(bench.measure(goal.reference, ref_net, corner, run_dir / f"ref_{goal.reference}"),
+                                cell_area(goal.reference, gds_dir), goal.reference)
+        misses += report.below_misses(cell, figures, ref, goal)
+    # a goal missed is allowed only as a row of UNMET.md
+    unlisted = [k for k in misses if not report.listed_unmet(k)]
+    assert not unlisted, f"goals missed and not in UNMET.md: {unlisted}\nours {figures}"
 
 
-def _figures(cell, corner, netlist, area, run_dir, subckt=None):
-    """Figures of `netlist` (subckt `subckt`, default the cell's own) on the bench of `cell`."""
-    m = bench.measure(cell, netlist, corner, run_dir, subckt=subckt)
-    return {
-        "cell": subckt or cell, "corner": corner, "area_um2": area,
-        "tplh_ps": m["tplh"] * 1e12, "tphl_ps": m["tphl"] * 1e12,
-        "trise_ps": m["trise"] * 1e12, "tfall_ps": m["tfall"] * 1e12,
-        "i_vddh_a_low_pa": m["i_vddh_a_low"] * 1e12, "i_vddh_a_high_pa": m["i_vddh_a_high"] * 1e12,
-        "p_vdd_uw": m["p_vdd"] * 1e6, "p_vddh_uw": m["p_vddh"] * 1e6,
-    }
+@pytest.mark.parametrize("cell,corner", ISOLATION_CORNERS)
+def test_isolation_clamps_over_the_whole_input_swing(gds_dir, run_dir, cell, corner):
+    clamp = bench.clamp_sweep(cell, _extracted(gds_dir, run_dir, cell), corner, run_dir)
+    report.save(cell, corner, clamp, kind="clamp")
+    assert clamp["xmax_frac"] < bench.CLAMP_LIMIT, (f"{cell} at {corner}: X reaches {clamp['xmax']:.3f} V "
+                                              f"({clamp['xmax_frac']:.1%} of its rail) with the enable on")

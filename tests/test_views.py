@@ -1,7 +1,7 @@
 """Views: the committed LEF equals one generated from the layout and its pins lie on the pin
 shapes; Liberty reads in OpenSTA without a warning and, for every characterised cell of the
 table at each of its corners, matches a fresh characterisation of the extracted cell (1 % or
-0.5 ps) and one re-simulated arc (5 % or 2 ps); Verilog delays come from the Liberty file."""
+0.5 ps) and one re-simulated point of each arc (5 % or 2 ps); Verilog delays come from the Liberty file."""
 import pytest
 
 from coral import cells, kit
@@ -13,6 +13,7 @@ from conftest import ROOT
 VIEWS = ROOT / "views"
 CORNERS = cells.corners()                      # one Liberty library each
 CELL_CORNERS = [(c.name, k) for c in cells.cells() if c.characterised for k in c.corners]
+CELL_CORNER_ARCS = [(c.name, k, a.pin) for c in cells.cells() if c.characterised for k in c.corners for a in c.arcs]
 
 
 def _workers():
@@ -45,10 +46,10 @@ def test_liberty_matches_fresh_characterisation(cell, corner, gds_dir, run_dir):
     assert problems == [], "\n".join(problems[:20])
 
 
-@pytest.mark.parametrize("cell,corner", CELL_CORNERS)
-def test_liberty_arc_resimulated_on_extracted(cell, corner, gds_dir, run_dir):
+@pytest.mark.parametrize("cell,corner,pin", CELL_CORNER_ARCS)
+def test_liberty_arc_resimulated_on_extracted(cell, corner, pin, gds_dir, run_dir):
     check = libcheck.resim_arc(liberty.library_path(corner, VIEWS), cell, _extracted(gds_dir, run_dir, cell),
-                               corner, run_dir)
+                               corner, run_dir, pin=pin)
     assert check.ok, check.mismatches
 
 

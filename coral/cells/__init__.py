@@ -2,7 +2,7 @@
 import importlib
 
 from coral.cells.table import (  # noqa: F401
-    CELLS, DECAP, DOWN, FILL, ISOLATION, KINDS, TAP, UP, Cell, Pin, cells, characterised, corners, get,
+    CELLS, DECAP, DOWN, FILL, ISOLATION, KINDS, TAP, UP, Below, Cell, Pin, cells, central, characterised, corners, get,
     names, tapless, the_tap)
 
 

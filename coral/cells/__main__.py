@@ -5,6 +5,8 @@
     python -m coral.cells --characterised       cells with Liberty tables (--corner C: at C)
     python -m coral.cells --devices             cells whose CDL holds devices (extraction)
     python -m coral.cells --tapless             every cell but the tap
+    python -m coral.cells --central             the central set (signed off first in CI)
+    python -m coral.cells --further             every cell outside it
     python -m coral.cells --corners             the corners of the Liberty libraries
     python -m coral.cells [filters] NAME ...    check that each NAME is a known cell the
                                                 filters take, and print it (exit 2 if not)
@@ -14,7 +16,7 @@ import argparse
 from coral import cells
 
 
-def select(kinds=(), characterised=False, corner=None, devices=False, tapless=False):
+def select(kinds=(), characterised=False, corner=None, devices=False, tapless=False, central=None):
     """Cell entries of the table that pass every given filter, in table order."""
     out = []
     for c in cells.cells():
@@ -25,6 +27,8 @@ def select(kinds=(), characterised=False, corner=None, devices=False, tapless=Fa
         if devices and not c.has_devices:
             continue
         if tapless and c.is_tap:
+            continue
+        if central is not None and c.central != central:
             continue
         out.append(c)
     return out
@@ -40,14 +44,19 @@ def main(argv=None) -> int:
     ap.add_argument("--devices", action="store_true")
     ap.add_argument("--tapless", action="store_true")
     ap.add_argument("--corners", action="store_true", help="print the library corners instead")
+    group = ap.add_mutually_exclusive_group()
+    group.add_argument("--central", dest="central", action="store_const", const=True)
+    group.add_argument("--further", dest="central", action="store_const", const=False)
     args = ap.parse_args(argv)
     if args.corners:
         print("\n".join(cells.corners()))
         return 0
     filters = [f for f, on in (("kind " + "/".join(args.kind), args.kind), ("characterised", args.characterised),
                                (f"corner {args.corner}", args.corner), ("with devices", args.devices),
-                               ("tapless", args.tapless)) if on]
-    chosen = [c.name for c in select(args.kind, args.characterised, args.corner, args.devices, args.tapless)]
+                               ("tapless", args.tapless),
+                               ("central" if args.central else "further", args.central is not None)) if on]
+    chosen = [c.name for c in select(args.kind, args.characterised, args.corner, args.devices, args.tapless,
+                                     args.central)]
     for name in args.names:
         cells.get(name)          # unknown: KeyError naming the known cells
         if name not in chosen:

@@ -12,6 +12,8 @@ VSS), because the rails and the VDDH track run through every cell.
 from dataclasses import dataclass
 from pathlib import Path
 
+from coral.cells import logic
+
 REPO = Path(__file__).resolve().parents[2]
 CDL_DIR = REPO / "cdl"
 
@@ -32,6 +34,9 @@ PG_TYPES = {"VDD": "primary_power", "VDDH": "primary_power", "VSS": "primary_gro
 # 1.2 V +-10 % (kit slow 1.08 .. fast 1.32) and the 3.3 V IO supply (kit slow 3.0 .. fast 3.6).
 SUPPLY_RANGES = {"VDD": (1.08, 1.32), "VDDH": (3.0, 3.6)}
 DIRECTIONS = ("input", "output")
+# Pin roles: "" a data pin; "enable" the pin that clamps the output (Liberty
+# isolation_cell_enable_pin on an isolation cell)
+ROLES = ("", "enable")
 # Faults that every cell of the template gets (coral.signoff.faults)
 TEMPLATE_FAULTS = ("vddh_on_rail",)
 
@@ -41,6 +46,21 @@ class Pin:
     name: str
     direction: str        # "input" or "output"
     supply: str           # the rail it swings on (related_power_pin)
+    role: str = ""        # ROLES: "" data, "enable" the clamp / isolation enable
+
+
+@dataclass(frozen=True)
+class Below:
+    """A goal: each of `figures` (coral.sim.bench figure names: i_vddh_a0 the static VDDH
+    current with A low, e_vddh the VDDH energy per cycle, tplh...) below the `reference` cell's,
+    both extracted and measured on the same bench at each corner.  A miss is a row of UNMET.md."""
+    reference: str
+    figures: tuple
+
+    def key(self, figure: str) -> str:
+        """The figure's key in the report (coral.report.figures_of)."""
+        unit = {"i": "pa", "e": "pj", "p": "uw"}.get(figure.split("_")[0], "ps")
+        return f"{figure}_{unit}"
 
 
 @dataclass(frozen=True)
@@ -53,6 +73,8 @@ class Cell:
     verilog: str = ""               # body of the behavioural Verilog model (gate primitives)
     corners: tuple = ()             # characterised corners (coral.sim.ngspice.CORNERS); () = physical only
     faults: tuple = ()              # coral.signoff.faults planted on this cell in CI
+    central: bool = False           # one of the mission's central set: signed off first in CI
+    below: tuple = ()               # Below goals
 
     def __post_init__(self):
         problems = []
@@ -61,15 +83,35 @@ class Cell:
         if self.kind not in KINDS:
             problems.append(f"kind {self.kind!r} is not one of {KINDS}")
         for p in self.pins:
-            if p.direction not in DIRECTIONS or p.supply not in SUPPLY_RANGES:
-                problems.append(f"pin {p.name}: direction {p.direction!r} / supply {p.supply!r}")
+            if p.direction not in DIRECTIONS or p.supply not in SUPPLY_RANGES or p.role not in ROLES:
+                problems.append(f"pin {p.name}: direction {p.direction!r} / supply {p.supply!r} / role {p.role!r}")
         outs = {p.name for p in self.pins if p.direction == "output"}
         if {o for o, _ in self.function} != outs:
             problems.append(f"function {self.function} does not give every output {sorted(outs)}")
+        ins = [p.name for p in self.pins if p.direction == "input"]
+        for o, fn in self.function:
+            try:
+                used = logic.pins_of(fn)
+                if used != set(ins):
+                    problems.append(f"function of {o} uses {sorted(used)}, the inputs are {ins}")
+                else:
+                    for i in ins:
+                        logic.arc(fn, o, ins, i)
+            except logic.LogicError as err:
+                problems.append(str(err))
+        if self.kind == ISOLATION and [p.role for p in self.pins if p.direction == "input"].count("enable") != 1:
+            problems.append("an isolation cell has exactly one input with role 'enable'")
+        if self.pins and not [p for p in self.pins if p.direction == "input" and not p.role]:
+            problems.append("a cell with signal pins needs a data input (role '')")
         if self.pins and not self.verilog:
             problems.append("a cell with signal pins needs its Verilog model")
         if self.kind in SHIFTERS and (len(self.inputs) != 1 or len(self.outputs) != 1):
             problems.append("a level shifter has one input and one output")
+        for goal in self.below:
+            if not (isinstance(goal, Below) and goal.figures and goal.reference != self.name):
+                problems.append(f"below goal {goal!r}: a Below with figures and another cell")
+        if self.below and not self.corners:
+            problems.append("below goals need a characterised cell")
         if problems:
             raise ValueError(f"cell table entry {self.name}: " + "; ".join(problems))
 
@@ -114,22 +156,53 @@ class Cell:
         without (a tap is checked beside a partner that has some), Magic neither."""
         return bool(_cdl_devices(self.cdl, self.name))
 
-    # --- one-input one-output cells (shifters): what characterisation and benches use
+    # --- arcs: how each output follows each input (from the function; coral.cells.logic)
+    @property
+    def arcs(self) -> tuple:
+        """Every timing arc, per output, inputs in table order."""
+        ins = [p.name for p in self.inputs]
+        return tuple(logic.arc(fn, o, ins, i) for o, fn in self.function for i in ins)
+
+    def arc(self, pin: str, out: str | None = None) -> logic.Arc:
+        out = out or self.out
+        for a in self.arcs:
+            if a.pin == pin and a.out == out:
+                return a
+        raise KeyError(f"{self.name} has no arc {pin} -> {out}; arcs: {[f'{a.pin}->{a.out}' for a in self.arcs]}")
+
+    @property
+    def data_arc(self) -> logic.Arc:
+        """The arc of the data input: the cell's delays in reports (tpLH / tpHL) are its."""
+        return self.arc(self.inp)
+
+    def value(self, state: dict, out: str | None = None) -> int:
+        """The output's value for an input state {pin: 0/1}."""
+        return logic.evaluate(dict(self.function)[out or self.out], state)
+
+    @property
+    def enable(self):
+        """The enable (clamp) input, or None."""
+        found = [p for p in self.inputs if p.role == "enable"]
+        return found[0] if found else None
+
+    # --- the data path: the first data input and the (only) output
     @property
     def inp(self):
-        return self.inputs[0].name
+        return [p for p in self.inputs if not p.role][0].name
 
     @property
     def out(self):
+        if len(self.outputs) != 1:
+            raise ValueError(f"{self.name} has outputs {[p.name for p in self.outputs]}: name one")
         return self.outputs[0].name
 
     @property
     def in_rail(self):
-        return self.inputs[0].supply
+        return self.pin(self.inp).supply
 
     @property
     def out_rail(self):
-        return self.outputs[0].supply
+        return self.pin(self.out).supply
 
     @property
     def ground(self):
@@ -142,12 +215,12 @@ class Cell:
 
     @property
     def inverting(self) -> bool:
-        fn = dict(self.function)[self.out].replace(" ", "")
-        if fn == self.inp:
-            return False
-        if fn in (f"!{self.inp}", f"!({self.inp})"):
-            return True
-        raise ValueError(f"{self.name}: function {fn!r} is neither {self.inp} nor its inverse")
+        """The data arc inverts."""
+        return self.data_arc.inverting
+
+    @property
+    def is_isolation(self) -> bool:
+        return self.kind == ISOLATION
 
     @property
     def in_range(self):
@@ -163,7 +236,8 @@ CELLS = (
     # ThickGateOx and island; the shifter's margin devices; pSD, which no cell brings near an
     # edge, is planted on the tap
     Cell("coral_tap_dh", "coral.cells.tap_dh", TAP,
-         faults=TEMPLATE_FAULTS + ("hv_tie_removed", "keepout_tgo", "keepout_psd", "keepout_nwell")),
+         faults=TEMPLATE_FAULTS + ("hv_tie_removed", "keepout_tgo", "keepout_psd", "keepout_nwell"),
+         central=True),
     Cell("coral_ls_up_xc_x1", "coral.cells.ls_up_xc_x1", UP,
          pins=(Pin("A", "input", "VDD"), Pin("X", "output", "VDDH")),
          function=(("X", "A"),),
@@ -171,7 +245,8 @@ CELLS = (
          corners=("typ", "slow"),
          faults=TEMPLATE_FAULTS + ("spacing_cut", "contact_removed", "input_swapped", "inner_node_cut",
                                    "hv_tie_removed", "nwell_gap", "lef_pin_moved",
-                                   "liberty_delay_halved", "keepout_hv_activ")),
+                                   "liberty_delay_halved", "keepout_hv_activ"),
+         central=True),
 )
 
 def _cdl_devices(path: Path, name: str) -> list:
@@ -196,6 +271,11 @@ def _cdl_devices(path: Path, name: str) -> list:
 _BY_NAME = {c.name: c for c in CELLS}
 if len(_BY_NAME) != len(CELLS):
     raise ValueError("cell table: a name is declared twice")
+for _c in CELLS:
+    for _goal in _c.below:
+        if _goal.reference not in _BY_NAME or not _BY_NAME[_goal.reference].characterised:
+            raise ValueError(f"cell table entry {_c.name}: below-goal reference {_goal.reference!r} "
+                             "is not a characterised cell of the table")
 
 
 def names(kind=None):
@@ -229,6 +309,11 @@ def characterised(corner=None):
 def corners():
     """Every corner some cell is characterised at (one Liberty library each), in table order."""
     return list(dict.fromkeys(k for c in CELLS for k in c.corners))
+
+
+def central():
+    """Names of the mission's central set (signed off first; CI stops when one fails)."""
+    return [c.name for c in CELLS if c.central]
 
 
 def the_tap() -> Cell:

@@ -13,6 +13,17 @@ TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 @dataclass
+class ArcChar:
+    """One timing arc: `out` follows `pin` (coral.cells.logic.Arc), the other inputs held."""
+    pin: str
+    out: str
+    sense: str                                   # positive_unate / negative_unate
+    when: str = ""                               # the side inputs, Liberty syntax ("" none)
+    tables: dict = field(default_factory=dict)   # name -> [[value per load] per slew]
+    power: dict = field(default_factory=dict)    # "rise_power"/"fall_power" -> {rail: table}
+
+
+@dataclass
 class CellChar:
     cell: str
     corner: str                 # key of coral.sim.ngspice.CORNERS ("typ", "slow")
@@ -22,16 +33,19 @@ class CellChar:
     rails: dict                 # pg pin -> volts
     slews: list                 # index_1, ns (20-80 %)
     loads: list                 # index_2, pF
-    tables: dict = field(default_factory=dict)   # name -> [[value per load] per slew]
-    power: dict = field(default_factory=dict)    # "rise_power"/"fall_power" -> {rail: table}
-    rise_capacitance: float = 0.0                # pF
-    fall_capacitance: float = 0.0
-    leakage: dict = field(default_factory=dict)  # "when" -> {rail: pW}
+    arcs: list = field(default_factory=list)         # ArcChar, in the cell table's arc order
+    capacitance: dict = field(default_factory=dict)  # input pin -> {"rise": pF, "fall": pF}
+    leakage: dict = field(default_factory=dict)      # "when" (every input state) -> {rail: pW}
     netlist: str = ""
 
-    @property
-    def capacitance(self):
-        return 0.5 * (self.rise_capacitance + self.fall_capacitance)
+    def arc(self, pin, out=None) -> ArcChar:
+        for a in self.arcs:
+            if a.pin == pin and (out is None or a.out == out):
+                return a
+        raise KeyError(f"{self.cell}: no characterised arc from {pin}; arcs from {[a.pin for a in self.arcs]}")
+
+    def pin_capacitance(self, pin):
+        return 0.5 * (self.capacitance[pin]["rise"] + self.capacitance[pin]["fall"])
 
     def cell_leakage(self):
         """Mean over the states of the summed rails, pW."""
@@ -43,4 +57,6 @@ class CellChar:
 
     @classmethod
     def load(cls, path):
-        return cls(**json.loads(Path(path).read_text()))
+        data = json.loads(Path(path).read_text())
+        data["arcs"] = [ArcChar(**a) for a in data.get("arcs", [])]
+        return cls(**data)

@@ -9,7 +9,8 @@ from pathlib import Path
 from coral import cells
 from coral.cells import Cell
 from coral.sim.netlist import load_subckt
-from coral.char.result import DELAY_PCT, SLEW_HIGH_PCT, SLEW_LOW_PCT, CellChar
+from coral.cells import logic
+from coral.char.result import DELAY_PCT, SLEW_HIGH_PCT, SLEW_LOW_PCT, ArcChar, CellChar
 from coral import kit
 from coral.sim import ngspice
 
@@ -33,51 +34,72 @@ def _ramp_ns(slew_ns):
     return slew_ns / ((SLEW_HIGH_PCT - SLEW_LOW_PCT) / 100.0)
 
 
+def _node(pin: str) -> str:
+    return f"n_{pin.lower()}"
+
+
 def _nodes(spec: Cell):
-    nodes = {spec.inp: "a_in", spec.out: "x_out", spec.ground: "0"}
-    nodes.update({rail: rail.lower() for rail in spec.power_pins})
+    nodes = {p.name: _node(p.name) for p in spec.pins}
+    nodes.update({rail: rail.lower() for rail in spec.pg_pins})
+    nodes[spec.ground] = "0"
     return nodes
 
 
 def _supplies(spec, corner):
-    rails = rail_volts(spec, corner)
-    return "\n".join(f"v{r.lower()} {r.lower()} 0 {rails[r]}" for r in spec.power_pins)
+    """Every supply pin is driven (a rail no signal uses still runs through the cell); energy
+    and leakage are measured on the ones the signals use (Cell.power_pins)."""
+    level = {"VDD": corner.vdd, "VDDH": corner.vddh}
+    return "\n".join(f"v{r.lower()} {r.lower()} 0 {level[r]}" for r in spec.pg_pins if r != spec.ground)
 
 
 def rail_volts(spec, corner):
-    """pg pin -> volts at this corner: VDD is the core supply, VDDH the 3.3 V one."""
+    """pg pin -> volts at this corner (the supplies the cell's signals swing on, and the
+    ground): VDD is the core supply, VDDH the 3.3 V one."""
     supply = {"VDD": corner.vdd, "VDDH": corner.vddh}
-    return {spec.in_rail: supply[spec.in_rail], spec.out_rail: supply[spec.out_rail], spec.ground: 0.0}
+    out = {rail: supply[rail] for rail in spec.power_pins}
+    out[spec.ground] = 0.0
+    return out
 
 
-def point_deck(subckt, spec: Cell, corner, slew_ns, load_pf):
-    """Input rises at EDGE_AT_NS, falls one window later; measures both arcs, the
-    charge drawn from each rail and from the input source in each window."""
-    volts = rail_volts(spec, corner)
-    vin, vout = volts[spec.in_rail], volts[spec.out_rail]
+def _pin_volts(spec, corner, pin):
+    return rail_volts(spec, corner)[spec.pin(pin).supply]
+
+
+def _held(spec, corner, arc):
+    """DC sources of the side inputs of `arc`."""
+    return [f"v{_node(p)} {_node(p)} 0 {v * _pin_volts(spec, corner, p)}" for p, v in arc.side]
+
+
+def point_deck(subckt, spec: Cell, corner, arc, slew_ns, load_pf):
+    """The arc's input rises at EDGE_AT_NS, falls one window later (the other inputs held);
+    measures both edges, the charge drawn from each rail and from the input source in each
+    window."""
+    vin, vout = _pin_volts(spec, corner, arc.pin), _pin_volts(spec, corner, arc.out)
+    a, x = _node(arc.pin), _node(arc.out)
     ramp = _ramp_ns(slew_ns)
     window = ramp + SETTLE_NS
     t_r, t_f = EDGE_AT_NS, EDGE_AT_NS + window
     stop = t_f + window
-    out_r, out_f = ("fall", "rise") if spec.inverting else ("rise", "fall")
+    out_r, out_f = ("fall", "rise") if arc.inverting else ("rise", "fall")
     lo, hi, mid = SLEW_LOW_PCT / 100 * vout, SLEW_HIGH_PCT / 100 * vout, DELAY_PCT / 100
     lines = [
-        f"* {spec.name} {corner.name} slew {slew_ns} ns load {load_pf} pF",
+        f"* {spec.name} {corner.name} arc {arc.pin} -> {arc.out} slew {slew_ns} ns load {load_pf} pF",
         ngspice.model_lines(corner),
         subckt.text,
         _supplies(spec, corner),
-        f"vin a_in 0 pwl(0 0 {t_r}n 0 {t_r + ramp}n {vin} {t_f}n {vin} {t_f + ramp}n 0)",
+        f"vin {a} 0 pwl(0 0 {t_r}n 0 {t_r + ramp}n {vin} {t_f}n {vin} {t_f + ramp}n 0)",
+        *_held(spec, corner, arc),
         subckt.instance("xdut", _nodes(spec)),
-        f"cload x_out 0 {load_pf}p",
+        f"cload {x} 0 {load_pf}p",
         f".tran {TSTEP_PS}p {stop}n",
-        f".meas tran d_in_r trig v(a_in) val={mid * vin} rise=1 targ v(x_out) val={mid * vout} {out_r}=1",
-        f".meas tran d_in_f trig v(a_in) val={mid * vin} fall=1 targ v(x_out) val={mid * vout} {out_f}=1",
-        f".meas tran t_out_rise trig v(x_out) val={lo} rise=1 targ v(x_out) val={hi} rise=1",
-        f".meas tran t_out_fall trig v(x_out) val={hi} fall=1 targ v(x_out) val={lo} fall=1",
+        f".meas tran d_in_r trig v({a}) val={mid * vin} rise=1 targ v({x}) val={mid * vout} {out_r}=1",
+        f".meas tran d_in_f trig v({a}) val={mid * vin} fall=1 targ v({x}) val={mid * vout} {out_f}=1",
+        f".meas tran t_out_rise trig v({x}) val={lo} rise=1 targ v({x}) val={hi} rise=1",
+        f".meas tran t_out_fall trig v({x}) val={hi} fall=1 targ v({x}) val={lo} fall=1",
         f".meas tran q_in_r integ i(vin) from={t_r}n to={t_f}n",
         f".meas tran q_in_f integ i(vin) from={t_f}n to={stop}n",
-        f".meas tran v_out_after_r find v(x_out) at={t_f}n",
-        f".meas tran v_out_after_f find v(x_out) at={stop - 0.01}n",
+        f".meas tran v_out_after_r find v({x}) at={t_f}n",
+        f".meas tran v_out_after_f find v({x}) at={stop - 0.01}n",
     ]
     for rail in spec.power_pins:
         r = rail.lower()
@@ -87,13 +109,13 @@ def point_deck(subckt, spec: Cell, corner, slew_ns, load_pf):
     return "\n".join(lines), window
 
 
-def leakage_deck(subckt, spec, corner, input_high):
+def leakage_deck(subckt, spec, corner, state: dict):
     lines = [
-        f"* {spec.name} {corner.name} leakage, {spec.inp}={int(input_high)}",
+        f"* {spec.name} {corner.name} leakage, {logic.when(state)}",
         ngspice.model_lines(corner),
         subckt.text,
         _supplies(spec, corner),
-        f"vin a_in 0 {rail_volts(spec, corner)[spec.in_rail] if input_high else 0.0}",
+        *[f"v{_node(p)} {_node(p)} 0 {v * _pin_volts(spec, corner, p)}" for p, v in state.items()],
         subckt.instance("xdut", _nodes(spec)),
         ".control", "set num_threads=1", "op",
     ]
@@ -110,10 +132,11 @@ def _need(meas, keys, where):
         raise CharError(f"{where}: ngspice gave no {missing} (see its .log)")
 
 
-def simulate_point(subckt, spec, corner, slew_ns, load_pf, run_dir, name="point"):
-    """One transient at (slew, load): delays/transitions in ns, energy per rail and
-    window in pJ (charge drawn x rail voltage, nothing subtracted yet), input charge in pC."""
-    deck, window = point_deck(subckt, spec, corner, slew_ns, load_pf)
+def simulate_point(subckt, spec, corner, arc, slew_ns, load_pf, run_dir, name="point"):
+    """One transient of `arc` (coral.cells.logic.Arc) at (slew, load): delays/transitions in
+    ns, energy per rail and window in pJ (charge drawn x rail voltage, nothing subtracted
+    yet), input charge in pC."""
+    deck, window = point_deck(subckt, spec, corner, arc, slew_ns, load_pf)
     meas = ngspice.run(deck, run_dir, name)
     rails = spec.power_pins
     keys = ["d_in_r", "d_in_f", "t_out_rise", "t_out_fall", "q_in_r", "q_in_f",
@@ -121,16 +144,16 @@ def simulate_point(subckt, spec, corner, slew_ns, load_pf, run_dir, name="point"
     where = f"{Path(run_dir) / name}.sp"
     _need(meas, keys, where)
     volts = rail_volts(spec, corner)
-    vout = volts[spec.out_rail]
-    end_r, end_f = (0.0, vout) if spec.inverting else (vout, 0.0)
+    vout = _pin_volts(spec, corner, arc.out)
+    end_r, end_f = (0.0, vout) if arc.inverting else (vout, 0.0)
     for key, want in (("v_out_after_r", end_r), ("v_out_after_f", end_f)):
         if abs(meas[key] - want) > SETTLED_FRAC * vout:
             raise CharError(f"{where}: output {meas[key]:.3f} V at the end of a window, want {want} V "
                             f"within {SETTLED_FRAC:.0%}: window {window:.2f} ns too short or cell broken")
     return {
         "slew": slew_ns, "load": load_pf, "window": window,
-        "cell_rise" if not spec.inverting else "cell_fall": meas["d_in_r"] * 1e9,
-        "cell_fall" if not spec.inverting else "cell_rise": meas["d_in_f"] * 1e9,
+        "cell_rise" if not arc.inverting else "cell_fall": meas["d_in_r"] * 1e9,
+        "cell_fall" if not arc.inverting else "cell_rise": meas["d_in_f"] * 1e9,
         "rise_transition": meas["t_out_rise"] * 1e9,
         "fall_transition": meas["t_out_fall"] * 1e9,
         "q_in_r": -meas["q_in_r"] * 1e12, "q_in_f": meas["q_in_f"] * 1e12,
@@ -139,10 +162,10 @@ def simulate_point(subckt, spec, corner, slew_ns, load_pf, run_dir, name="point"
     }
 
 
-def simulate_leakage(subckt, spec, corner, input_high, run_dir):
-    """Static power per power rail, pW."""
-    name = f"leak_{int(input_high)}"
-    meas = ngspice.run(leakage_deck(subckt, spec, corner, input_high), run_dir, name)
+def simulate_leakage(subckt, spec, corner, state, run_dir):
+    """Static power per power rail in input state `state` ({pin: 0/1}), pW."""
+    name = "leak_" + "".join(str(v) for v in state.values())
+    meas = ngspice.run(leakage_deck(subckt, spec, corner, state), run_dir, name)
     keys = [f"leak_{r.lower()}" for r in spec.power_pins]
     _need(meas, keys, f"{Path(run_dir) / name}.sp")
     return {r: meas[f"leak_{r.lower()}"] for r in spec.power_pins}
@@ -176,14 +199,15 @@ def _pool_map(jobs, run_dir, workers, label):
 def characterise(cell, netlist, corner="typ", run_dir="run/char", slews=SLEWS_NS, loads=LOADS_PF,
                  workers=None) -> CellChar:
     """Characterise `cell` (a name or entry of the cell table) from `netlist` (CDL or SPICE,
-    connected by pin name) at `corner` ("typ"/"slow").  workers defaults to the cores we may use."""
+    connected by pin name) at `corner` ("typ"/"slow"): every arc of the table's function, the
+    leakage of every input state.  workers defaults to the cores we may use."""
     spec = cell if isinstance(cell, Cell) else cells.get(cell)
     cell = spec.name
     if not spec.characterised:
         raise CharError(f"{cell} is a physical-only cell in the cell table: nothing to simulate; "
                         f"characterised cells: {', '.join(cells.characterised())}")
-    if len(spec.inputs) != 1 or len(spec.outputs) != 1:
-        raise CharError(f"{cell}: the characterisation takes one input and one output, "
+    if not spec.inputs or len(spec.outputs) != 1:
+        raise CharError(f"{cell}: the characterisation takes inputs and one output, "
                         f"the table gives {[p.name for p in spec.pins]}")
     if corner not in ngspice.CORNERS:
         raise CharError(f"corner {corner!r}; known: {', '.join(ngspice.CORNERS)}")
@@ -195,49 +219,69 @@ def characterise(cell, netlist, corner="typ", run_dir="run/char", slews=SLEWS_NS
     subckt = load_subckt(netlist, cell)
     workers = max(1, workers or kit.cores())
     label = f"{cell} {crn.name}"
-    print(f"[char] {label}: {len(slews)}x{len(loads)} points + 2 leakage runs on {workers} workers, "
-          f"netlist {netlist}", flush=True)
-
-    def point_job(i, j):
-        return lambda folder: simulate_point(subckt, spec, crn, slews[i], loads[j], folder, f"pt_{i}_{j}")
-
-    def leak_job(high):
-        return lambda folder: simulate_leakage(subckt, spec, crn, high, folder)
-
+    arcs = spec.arcs
+    input_states = logic.states([p.name for p in spec.inputs])
     grid = [(i, j) for i in range(len(slews)) for j in range(len(loads))]
-    jobs = [leak_job(False), leak_job(True)] + [point_job(i, j) for i, j in grid]
+    print(f"[char] {label}: {len(arcs)} arc(s) x {len(slews)}x{len(loads)} points + {len(input_states)} "
+          f"leakage runs on {workers} workers, netlist {netlist}", flush=True)
+
+    def point_job(arc, i, j):
+        return lambda folder: simulate_point(subckt, spec, crn, arc, slews[i], loads[j], folder,
+                                             f"pt_{arc.pin.lower()}_{i}_{j}")
+
+    def leak_job(state):
+        return lambda folder: simulate_leakage(subckt, spec, crn, state, folder)
+
+    jobs = [leak_job(s) for s in input_states] + [point_job(a, i, j) for a in arcs for i, j in grid]
     results = _pool_map(jobs, run_dir, workers, label)
-    leak_lo, leak_hi = results[0], results[1]
-    points = {ij: r for ij, r in zip(grid, results[2:])}
+    leakage = {logic.when(s): r for s, r in zip(input_states, results)}
+    points = results[len(input_states):]
 
     volts = rail_volts(spec, crn)
-    out_high_when = f"!{spec.inp}" if spec.inverting else spec.inp
-    out_low_when = spec.inp if spec.inverting else f"!{spec.inp}"
     char = CellChar(cell=cell, corner=corner, corner_name=crn.name, process=crn.mos,
                     temperature=crn.temp, rails=volts, slews=list(slews), loads=list(loads),
-                    netlist=str(netlist))
-    char.leakage = {f"!{spec.inp}": leak_lo, spec.inp: leak_hi}
-    leak_after = {"in_rise": leak_hi, "in_fall": leak_lo}   # state the window settles into
-    out_edge = {"in_rise": "fall" if spec.inverting else "rise",
-                "in_fall": "rise" if spec.inverting else "fall"}
+                    netlist=str(netlist), leakage=leakage)
+    for k, arc in enumerate(arcs):
+        pts = {ij: points[k * len(grid) + n] for n, ij in enumerate(grid)}
+        char.arcs.append(_arc_char(spec, arc, pts, leakage, volts, len(slews), len(loads)))
+        n = len(grid)
+        vin = volts[spec.pin(arc.pin).supply]
+        char.capacitance[arc.pin] = {"rise": sum(p["q_in_r"] for p in pts.values()) / n / vin,
+                                     "fall": sum(p["q_in_f"] for p in pts.values()) / n / vin}
+    return char
+
+
+def _arc_char(spec, arc, points, leakage, volts, n_slews, n_loads) -> ArcChar:
+    """Tables of one arc; internal energy per rail without the leakage over the window (of the
+    state the window settles into) and, on an output rise, without the load's C V^2 (the tool
+    adds that as switching power)."""
+    out = ArcChar(arc.pin, arc.out, arc.sense, arc.when)
 
     def table(fn):
-        return [[fn(points[(i, j)]) for j in range(len(loads))] for i in range(len(slews))]
+        return [[fn(points[(i, j)]) for j in range(n_loads)] for i in range(n_slews)]
 
     for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        char.tables[name] = table(lambda p, n=name: p[n])
+        out.tables[name] = table(lambda p, n=name: p[n])
+    after = {"in_rise": logic.when(_state(spec, arc, 1)),
+             "in_fall": logic.when(_state(spec, arc, 0))}
+    out_edge = {"in_rise": "fall" if arc.inverting else "rise",
+                "in_fall": "rise" if arc.inverting else "fall"}
+    out_rail = spec.pin(arc.out).supply
     for edge in ("in_rise", "in_fall"):
         group = f"{out_edge[edge]}_power"
-        char.power[group] = {}
+        out.power[group] = {}
         for rail in spec.power_pins:
             def internal(p, rail=rail, edge=edge):
                 e = p["energy"][rail][edge]
-                e -= leak_after[edge][rail] * p["window"] * 1e-9        # pW x ns -> pJ
-                if rail == spec.out_rail and out_edge[edge] == "rise":
-                    e -= p["load"] * volts[rail] ** 2   # load charge: the tool's switching power
+                e -= leakage[after[edge]][rail] * p["window"] * 1e-9        # pW x ns -> pJ
+                if rail == out_rail and out_edge[edge] == "rise":
+                    e -= p["load"] * volts[rail] ** 2
                 return e
-            char.power[group][rail] = table(internal)
-    n = len(grid)
-    char.rise_capacitance = sum(p["q_in_r"] for p in points.values()) / n / volts[spec.in_rail]
-    char.fall_capacitance = sum(p["q_in_f"] for p in points.values()) / n / volts[spec.in_rail]
-    return char
+            out.power[group][rail] = table(internal)
+    return out
+
+
+def _state(spec, arc, level):
+    """The full input state (table order) with the arc's pin at `level`, the others held."""
+    held = dict(arc.side)
+    return {p.name: (level if p.name == arc.pin else held[p.name]) for p in spec.inputs}

@@ -14,6 +14,8 @@ A fault that finds no target raises FaultError (it never passes silently).
     contact_removed       the only Cont of a GatPoly polygon (a gate opens)   lvs
     input_swapped         the input pin's label moved onto the nearest Metal  lvs, sim
                           of another, unlabelled net
+    pins_swapped          the labels of the first two inputs trade places     lvs, sim
+                          (an isolation cell's A and ISO)
     inner_node_cut        Metal1 of an unlabelled net cut between two device  lvs, sim
                           terminals (a pull-up from a pull-down when it can)
     hv_tie_removed        every contact of the 3.3 V NWell's ties             lvs; the tap: nwb1
@@ -243,6 +245,32 @@ def input_swapped(cell, gds_dir, out_dir):
     return _save(ly, c, gds_dir, out_dir)
 
 
+def pins_swapped(cell, gds_dir, out_dir):
+    """The labels of the cell's first two inputs trade places (an isolation cell's data and
+    enable pins): each pin now names the other's net."""
+    entry = _entry(cell)
+    if len(entry.inputs) < 2:
+        raise FaultError(f"{entry.name} has {len(entry.inputs)} input(s): nothing to swap")
+    a, b = entry.inputs[0].name, entry.inputs[1].name
+    ly, c = _load(gds_dir, entry.name)
+    found = {}
+    for m in METALS:
+        li = _layer(ly, m + ".text")
+        for s in c.shapes(li).each():
+            if s.is_text() and s.text_string in (a, b):
+                found.setdefault(s.text_string, []).append((li, s))
+    if any(len(found.get(p, [])) != 1 for p in (a, b)):
+        raise FaultError(f"{c.name}: expected one label each of {a} and {b} on Metal1..3, found "
+                         f"{ {p: len(found.get(p, [])) for p in (a, b)} }")
+    (la, sa), (lb, sb) = found[a][0], found[b][0]
+    ta, tb = sa.text, sb.text
+    c.shapes(la).erase(sa)
+    c.shapes(lb).erase(sb)
+    c.shapes(la).insert(db.Text(b, ta.trans, ta.size, -1))
+    c.shapes(lb).insert(db.Text(a, tb.trans, tb.size, -1))
+    return _save(ly, c, gds_dir, out_dir)
+
+
 def _terminals(c) -> dict:
     """Cont regions by the device terminal they land on: pmos / nmos diffusion, gate."""
     conts = _region(c, "Cont")
@@ -437,6 +465,7 @@ FAULTS = {f.name: f for f in (
     Fault("spacing_cut", spacing_cut, "gds", ("drc",), rule="M1."),
     Fault("contact_removed", contact_removed, "gds", ("lvs",)),
     Fault("input_swapped", input_swapped, "gds", ("lvs", "sim")),
+    Fault("pins_swapped", pins_swapped, "gds", ("lvs", "sim")),
     Fault("inner_node_cut", inner_node_cut, "gds", ("lvs", "sim")),
     # the tap's island then floats (NW.b1 sees a floating NWell; LVS of the tap is its
     # partner's, which the island does not touch); a tapless cell's island ties are

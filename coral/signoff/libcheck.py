@@ -8,8 +8,9 @@
   within 1 % or, for time figures, 0.5 ps, whichever is larger; every other attribute equal.
   fresh_compare(committed, cell, netlist, corner) characterises one cell afresh and compares
   the library with that cell's group only (the other cells have their own checks).
-- resim_arc(lib, cell, netlist, corner): one slew/load point of the cell's timing tables
-  re-simulated on `netlist` (e.g. the extracted one) lies within 5 % or 2 ps (the larger).
+- resim_arc(lib, cell, netlist, corner, pin=): one slew/load point of the timing tables of the
+  arc from `pin` re-simulated on `netlist` (e.g. the extracted one) lies within 5 % or 2 ps
+  (the larger).
 Cells are entries of the cell table (coral.cells): there is no default cell.
 
 CLI:  python -m coral.signoff.libcheck sta LIB
@@ -211,6 +212,7 @@ class ArcCheck:
     cell: str
     slew: float                  # ns
     load: float                  # pF
+    pin: str = ""                # the arc's input
     table: dict = field(default_factory=dict)      # table name -> ns
     simulated: dict = field(default_factory=dict)  # table name -> ns
     mismatches: list = field(default_factory=list)
@@ -237,9 +239,9 @@ def _timing_tables(lib, cell_name, out_pin, in_pin):
 
 
 def resim_arc(lib_path, cell, netlist, corner, run_dir, slew_index=None,
-              load_index=None, rel=RESIM_REL, abs_ns=RESIM_ABS_NS) -> ArcCheck:
-    """Re-simulate one table point (default: the middle slew and load) of `cell` (a name or
-    entry of the cell table) on `netlist`."""
+              load_index=None, rel=RESIM_REL, abs_ns=RESIM_ABS_NS, pin=None) -> ArcCheck:
+    """Re-simulate one table point (default: the middle slew and load) of the arc from `pin`
+    (default the data input) of `cell` (a name or entry of the cell table) on `netlist`."""
     from coral import cells
     from coral.sim.netlist import load_subckt
     from coral.char.run import simulate_point
@@ -256,7 +258,8 @@ def resim_arc(lib_path, cell, netlist, corner, run_dir, slew_index=None,
     lib_name = _unquote(lib.args[0])
     if not lib_name.endswith(crn.name):
         raise LibCheckError(f"{lib_path} is library {lib_name}, not for corner {corner} ({crn.name})")
-    tables = _timing_tables(lib, cell, spec.out, spec.inp)
+    arc = spec.arc(pin or spec.inp)
+    tables = _timing_tables(lib, cell, arc.out, arc.pin)
     slews, loads, _ = tables["cell_rise"]
     i = len(slews) // 2 if slew_index is None else slew_index
     j = len(loads) // 2 if load_index is None else load_index
@@ -267,9 +270,10 @@ def resim_arc(lib_path, cell, netlist, corner, run_dir, slew_index=None,
             raise LibCheckError(f"{cell}: {name} has other indices than cell_rise")
     from coral.char.run import CharError
     subckt = load_subckt(netlist, cell)
-    check = ArcCheck(cell, float(slews[i]), float(loads[j]))
+    check = ArcCheck(cell, float(slews[i]), float(loads[j]), pin=arc.pin)
     try:
-        sim = simulate_point(subckt, spec, crn, check.slew, check.load, run_dir, f"resim_{i}_{j}")
+        sim = simulate_point(subckt, spec, crn, arc, check.slew, check.load, run_dir,
+                             f"resim_{arc.pin.lower()}_{i}_{j}")
     except (CharError, ngspice.SimError) as exc:   # a cell that does not switch fails the check
         check.mismatches.append(f"{cell} on {netlist}: simulation failed: {exc}")
         return check
@@ -277,7 +281,7 @@ def resim_arc(lib_path, cell, netlist, corner, run_dir, slew_index=None,
         ref, got = float(values[i, j]), float(sim[name])
         check.table[name], check.simulated[name] = ref, got
         if not _close(ref, got, rel, abs_ns):
-            check.mismatches.append(f"{cell} {name} at slew {slews[i]:g} ns, load {loads[j]:g} pF: "
+            check.mismatches.append(f"{cell} {arc.pin}->{arc.out} {name} at slew {slews[i]:g} ns, load {loads[j]:g} pF: "
                                     f"table {ref:.5g} ns, {netlist} gives {got:.5g} ns "
                                     f"(limit {rel:.0%} or {abs_ns * 1000:g} ps)")
     return check
@@ -344,6 +348,7 @@ def main(argv=None):
         else:
             p.add_argument("--slew-index", type=int)
             p.add_argument("--load-index", type=int)
+            p.add_argument("--pin", help="the arc's input (default: the data input)")
     args = ap.parse_args(argv)
     if args.cmd == "sta":
         return _report(f"OpenSTA {args.lib}", sta_problems(args.lib))
@@ -354,7 +359,7 @@ def main(argv=None):
                                  args.gds_dir, args.workers)
         return _report(f"{args.lib} vs fresh characterisation of {args.netlist}", problems)
     check = resim_arc(args.lib, args.cell, args.netlist, args.corner, args.run_dir,
-                      args.slew_index, args.load_index)
+                      args.slew_index, args.load_index, pin=args.pin)
     for name in check.table:
         print(f"  {name}: table {check.table[name]:.5g} ns, simulated {check.simulated[name]:.5g} ns")
     return _report(f"{args.cell} arc at {check.slew:g} ns / {check.load:g} pF on {args.netlist}",

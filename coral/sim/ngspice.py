@@ -61,3 +61,16 @@ def run(deck: str, run_dir: Path, name: str = "deck") -> dict:
         raise SimError(f"ngspice {run_dir}/{name}.sp: rc={proc.returncode}, failed: {failed}\n"
                        + "\n".join(out.splitlines()[-15:]))
     return {k.lower(): float(v) for k, v in _MEAS.findall(out) if k.lower() not in _NOT_MEASURES}
+
+
+# --- the corners a shifter's Liberty voltage ranges claim it works at ----------------------
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")      # sections mos_<p> of cornerMOSlv/hv.lib
+RANGE_TEMPS = (-40.0, 125.0)
+
+
+def range_corner(process: str, temp: float, vdd: float, vddh: float) -> Corner:
+    """A corner off the Liberty set: kit process section, temperature and both supplies."""
+    if process not in PROCESSES:
+        raise ValueError(f"process {process!r}; the kit's sections are {', '.join(PROCESSES)}")
+    name = f"{process}_{vdd:.2f}V_{vddh:.2f}V_{temp:g}C".replace(".", "p")
+    return Corner(name, f"mos_{process}", float(temp), float(vdd), float(vddh))

@@ -114,9 +114,10 @@ def _pg_pins(lines, pins):
 
 
 def _characterised_cell(spec: cells.Cell, char: CellChar, area):
-    """A one-input one-output cell with its tables (coral.char measures that shape only)."""
-    if len(spec.inputs) != 1 or len(spec.outputs) != 1:
-        raise LibertyError(f"{spec.name}: Liberty tables are written for one input and one output, "
+    """A cell with its tables: every input pin, the output with one timing group and one
+    internal_power group per rail for each arc (coral.char measures one output)."""
+    if not spec.inputs or len(spec.outputs) != 1:
+        raise LibertyError(f"{spec.name}: Liberty tables are written for inputs and one output, "
                            f"the table gives pins {[p.name for p in spec.pins]}")
     size = f"{len(char.slews)}x{len(char.loads)}"
     lines = [f"  cell ({spec.name}) {{",
@@ -126,6 +127,8 @@ def _characterised_cell(spec: cells.Cell, char: CellChar, area):
                   f"    level_shifter_type : {spec.kind};",
                   f"    input_voltage_range ({_num(spec.in_range[0])}, {_num(spec.in_range[1])});",
                   f"    output_voltage_range ({_num(spec.out_range[0])}, {_num(spec.out_range[1])});"]
+    if spec.is_isolation:
+        lines.append("    is_isolation_cell : true;")
     lines.append(f"    cell_leakage_power : {_num(char.cell_leakage())};")
     _pg_pins(lines, spec.pg_pins)
     for when, per_rail in char.leakage.items():
@@ -135,38 +138,49 @@ def _characterised_cell(spec: cells.Cell, char: CellChar, area):
                       f"      related_pg_pin : {rail};",
                       f"      value : {_num(value)};",
                       "    }"]
-    lines += [f"    pin ({spec.inp}) {{",
-              "      direction : input;",
-              f"      related_power_pin : {spec.in_rail};",
-              f"      related_ground_pin : {spec.ground};",
-              *(["      level_shifter_data_pin : true;",
-                 f"      input_signal_level : {spec.in_rail};"] if spec.is_shifter else []),
-              f"      capacitance : {_num(char.capacitance)};",
-              f"      rise_capacitance : {_num(char.rise_capacitance)};",
-              f"      fall_capacitance : {_num(char.fall_capacitance)};",
-              f"      max_transition : {_num(max(char.slews))};",
-              "    }",
-              f"    pin ({spec.out}) {{",
+    for pin in spec.inputs:
+        cap = char.capacitance[pin.name]
+        role = []
+        if spec.is_shifter:
+            role = ["      level_shifter_data_pin : true;", f"      input_signal_level : {pin.supply};"]
+        elif spec.is_isolation:
+            role = [f"      isolation_cell_{'enable' if pin.role == 'enable' else 'data'}_pin : true;"]
+        lines += [f"    pin ({pin.name}) {{",
+                  "      direction : input;",
+                  f"      related_power_pin : {pin.supply};",
+                  f"      related_ground_pin : {spec.ground};",
+                  *role,
+                  f"      capacitance : {_num(char.pin_capacitance(pin.name))};",
+                  f"      rise_capacitance : {_num(cap['rise'])};",
+                  f"      fall_capacitance : {_num(cap['fall'])};",
+                  f"      max_transition : {_num(max(char.slews))};",
+                  "    }"]
+    out = spec.outputs[0]
+    # the output is unknown when a supply its path draws from is off or its ground is not 0
+    down = " + ".join([f"!{r}" for r in spec.power_pins] + [spec.ground])
+    lines += [f"    pin ({out.name}) {{",
               "      direction : output;",
-              f"      function : \"{dict(spec.function)[spec.out]}\";",
-              f"      related_power_pin : {spec.out_rail};",
+              f"      function : \"{dict(spec.function)[out.name]}\";",
+              f"      related_power_pin : {out.supply};",
               f"      related_ground_pin : {spec.ground};",
-              f"      power_down_function : \"!{spec.in_rail} + !{spec.out_rail} + {spec.ground}\";",
-              f"      max_capacitance : {_num(max(char.loads))};",
-              "      timing () {",
-              f"        related_pin : \"{spec.inp}\";",
-              f"        timing_sense : {'negative_unate' if spec.inverting else 'positive_unate'};",
-              "        timing_type : combinational;"]
-    for name in TIMING_TABLES:
-        _table(lines, "        ", name, f"delay_{size}", char.slews, char.loads, char.tables[name])
-    lines.append("      }")
-    for rail in spec.power_pins:
-        lines += ["      internal_power () {",
-                  f"        related_pin : \"{spec.inp}\";",
-                  f"        related_pg_pin : {rail};"]
-        for group in ("rise_power", "fall_power"):
-            _table(lines, "        ", group, f"energy_{size}", char.slews, char.loads, char.power[group][rail])
+              f"      power_down_function : \"{down}\";",
+              f"      max_capacitance : {_num(max(char.loads))};"]
+    for arc in char.arcs:
+        lines += ["      timing () {",
+                  f"        related_pin : \"{arc.pin}\";",
+                  f"        timing_sense : {arc.sense};",
+                  "        timing_type : combinational;"]
+        for name in TIMING_TABLES:
+            _table(lines, "        ", name, f"delay_{size}", char.slews, char.loads, arc.tables[name])
         lines.append("      }")
+    for arc in char.arcs:
+        for rail in spec.power_pins:
+            lines += ["      internal_power () {",
+                      f"        related_pin : \"{arc.pin}\";",
+                      f"        related_pg_pin : {rail};"]
+            for group in ("rise_power", "fall_power"):
+                _table(lines, "        ", group, f"energy_{size}", char.slews, char.loads, arc.power[group][rail])
+            lines.append("      }")
     lines += ["    }", "  }"]
     return lines
 
