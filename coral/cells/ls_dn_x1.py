@@ -1,0 +1,162 @@
+"""coral_ls_dn_x1: 3.3 V (VDDH) -> 1.2 V (VDD) down-shifter, tapless, double height.
+
+Circuit (cdl/coral_ls_dn_x1.cdl): hv inverter A -> AN on VDD (MP0 two fingers, MN0), then
+an lv inverter AN -> X on VDD (MN1, MP1).  Only thick-oxide gates see A.  MP0's body is VDD,
+not VDDH: its NWell island is tied to VDD, so the 1.2 V domain never forward-biases into
+VDDH (and VDDH may be off).  Nothing in the cell touches VDDH: it only passes on its Metal3
+track.
+
+Floor plan of the upper half (x grows to the right):
+  island      : the template's NWell box (2.09 um from both edges) holds a VDD tie and the
+                stack VDD |MP0| AN |MP0| VDD; tie + stack + enclosures need 2.85 um, so the
+                cell is 15 sites (14 leave 2.54 um)
+  VDD         : one Metal1 line from the middle rail up the tie, a bar above the pmos band
+                joins the tie and both MP0 sources
+  nmos band   : MN0 right under MP0 (AN |A| VSS): its drain under MP0's AN diffusion, so AN
+                is one straight Metal1 line down to just above the middle rail; VSS jogs
+                right past MP0's VDD strap and goes up to the top rail
+  A           : one GatPoly bar between the bands joins both MP0 gates and MN0's gate; the
+                pin is Metal1 over its contact, on the Metal1 track y=5.88 and a Metal2 track
+Lower half: the lv inverter AN -> X; its gate poly runs up under the VDD rail to AN's contact
+just above the rail; X on the Metal2 track x=2.88 so a via lands on the pin.
+"""
+from coral.cells.common import new_cell, finish
+from coral.primitives.contacts import gate_contact
+from coral.primitives.draw import rect, pin
+from coral.primitives.frame import hv_nwell_box
+from coral.primitives.library import place
+from coral.primitives.mos_stack import MosStack
+from coral.tech import TEMPLATE as T, rule, snap
+
+NAME = "coral_ls_dn_x1"
+SITES = 15
+
+# Device sizes (um), as in cdl/coral_ls_dn_x1.cdl
+SIZES = {
+    "in_p": dict(w=0.49, l=0.40, nf=2),   # MP0, hv pmos 0.98/0.40 as two fingers: the whole pmos band
+    "in_n": dict(w=0.50, l=0.45),         # MN0, hv nmos
+    "out_n": dict(w=0.50, l=0.13),        # MN1, lv
+    "out_p": dict(w=1.00, l=0.13),        # MP1, lv
+}
+
+A_TRACK_Y = 5.88     # Metal1 track (14 x 0.42) the A pin lies on
+A_PIN_H = 0.24       # A pin height: covers the track's 0.16 um wire with margin
+X_TRACK_X = 2.88     # Metal2 track (6 x 0.48) over the X pin
+
+
+def _place_stack(cell, s: MosStack, x0, y0):
+    place(cell, "MosStack", {"flavor": s.flavor, "polarity": s.polarity, "w": s.w, "l": s.l, "nf": s.nf,
+                             "gate_ext_bot": s.gate_ext_bot, "gate_ext_top": s.gate_ext_top,
+                             "lengths": ",".join(str(x) for x in s.lengths)}, x0, y0)
+
+
+def _strap(s: MosStack, x0, y0, i):
+    sx0, sy0, sx1, sy1 = s.m1_strap(i)
+    return x0 + sx0, y0 + sy0, x0 + sx1, y0 + sy1
+
+
+def build(sizes=None):
+    sz = dict(SIZES, **(sizes or {}))
+    layout, cell = new_cell(NAME, SITES, hv_well=False)
+    w = snap(SITES * T.site_w)
+    ny0, py0 = T.hv_n_y0, T.hv_p_y0
+    m1b, a, c1 = rule("M1.b"), rule("Cnt.a"), rule("M1.c1")
+    pad = a / 2 + rule("Cnt.d")               # half a gate-contact poly pad
+
+    # --- the NWell island (tied to VDD), the whole template box
+    bx0, by0, bx1, by1 = hv_nwell_box(w)
+    rect(cell, "NWell", bx0, by0, bx1, by1)
+
+    # --- A poly bar under the pmos band, centred on the A pin's Metal1 track
+    bar_y0, bar_y1 = snap(A_TRACK_Y - pad), snap(A_TRACK_Y + pad)
+
+    # --- MP0: VDD tie, then VDD |A| AN |A| VDD; gates reach down into the A bar
+    ip = sz["in_p"]
+    if py0 + ip["w"] > T.hv_p_y1 + 1e-9:
+        raise ValueError(f"MP0 finger w={ip['w']} um exceeds the pmos band {T.hv_p_y1 - py0:.2f} um")
+    sp = MosStack("hv", "p", ip["w"], ip["l"], ip["nf"], gate_ext_bot=snap(py0 - bar_y0))
+    cnt_c = rule("Cnt.c.digibnd")
+    tie_w = snap(a + 2 * cnt_c)
+    tie_x0 = snap(bx0 + rule("NW.e1.dig"))
+    # tie -> pmos Activ: Act.b, and pSD (pSD.c before the pmos) Cnt.g1 past the tie's contact
+    gap = max(rule("Act.b"), rule("pSD.c") + rule("Cnt.g1") - cnt_c, rule("pSD.c") + rule("pSD.d1"))
+    sp_x = snap(tie_x0 + tie_w + gap)
+    if sp_x + sp.length > bx1 - rule("NW.c1.dig") + 1e-9:
+        raise ValueError(f"MP0 {sp_x:.2f}..{sp_x + sp.length:.2f} um does not fit the island "
+                         f"{bx0:.2f}..{bx1:.2f} um with its tie; widen the cell")
+    _place_stack(cell, sp, sp_x, py0)
+    # pSD of the pmos band reaches up to the top-rail strip (pSD.b: no gap under 0.31)
+    psd_x0 = sp_x - rule("pSD.c")
+    psd_x1 = sp_x + max(sp.length + rule("pSD.c"), sp.gate_x(sp.nf - 1)[1] + rule("pSD.i1"))
+    rect(cell, "pSD", psd_x0, py0 + ip["w"], psd_x1, T.height - T.psd_rail_half)
+    place(cell, "TieRow", {"kind": "ntap", "length": ip["w"], "height": tie_w, "pitch": a + rule("Cnt.b"),
+                           "first": snap(ip["w"] / 2), "psd": False, "vertical": True}, tie_x0, py0)
+    tie_xc = snap(tie_x0 + tie_w / 2)
+
+    # --- MN0 in the nmos band under MP0: AN |A| VSS, its drain right under MP0's AN
+    # diffusion (AN is one straight Metal1 line), its gate under MP0's right gate and up
+    # into the A bar
+    inn = sz["in_n"]
+    if ny0 + inn["w"] > T.hv_n_y1 + 1e-9:
+        raise ValueError(f"MN0 w={inn['w']} um exceeds the nmos band {T.hv_n_y1 - ny0:.2f} um")
+    mn = MosStack("hv", "n", inn["w"], inn["l"], 1, gate_ext_top=snap(bar_y1 - ny0 - inn["w"]))
+    an_x = snap(sp_x + sp.diff_center(1))
+    mn_x = snap(an_x - mn.diff_center(0))
+    _place_stack(cell, mn, mn_x, ny0)
+    rect(cell, "GatPoly", sp_x + sp.gate_x(0)[0], bar_y0,
+         max(sp_x + sp.gate_x(sp.nf - 1)[1], mn_x + mn.gate_x(0)[1]), bar_y1)
+
+    # --- lv inverter in the lower half: X |AN| supply, X on a Metal2 track; its gate poly
+    # runs up under the VDD rail to AN's contact just above it (left of MN0, Gat.b)
+    an_y = snap(T.row_h + T.rail_w / 2 + rule("M1.e") + a / 2)          # M1.e from the rail
+    n_y0 = snap(T.psd_rail_half + rule("pSD.j"))                         # pSD.j from the VSS-rail strip
+    p_y0 = snap(T.nw_lv_y0 + rule("NW.c"))                               # NW.c inside the 1.2 V NWell
+    on, op = sz["out_n"], sz["out_p"]
+    inv_n = MosStack("lv", "n", on["w"], on["l"], 1, gate_ext_top=snap(p_y0 - n_y0 - on["w"]))
+    inv_p = MosStack("lv", "p", op["w"], op["l"], 1, gate_ext_top=snap(an_y - p_y0 - op["w"]))
+    if p_y0 + op["w"] > T.psd_lv_y1 - rule("pSD.i") + 1e-9:
+        raise ValueError(f"MP1 w={op['w']} um does not fit under the VDD rail")
+    inv_x = snap(X_TRACK_X - inv_n.diff_center(0))
+    _place_stack(cell, inv_n, inv_x, n_y0)
+    _place_stack(cell, inv_p, inv_x, p_y0)
+    an_gc = snap(inv_x + sum(inv_n.gate_x(0)) / 2)
+    if an_gc + pad + rule("Gat.b1") > mn_x + mn.gate_x(0)[0] + 1e-9:
+        raise ValueError(f"AN gate contact at x={an_gc} um too close to MN0's gate")
+    gate_contact(cell, an_gc, an_y)
+
+    # ================= routing =================
+    # VDD: the middle rail up the tie to a bar above the pmos band over both MP0 sources
+    d0, d1, d2 = (_strap(sp, sp_x, py0, i) for i in range(3))
+    top_y1 = snap(T.height - T.rail_w / 2 - rule("M1.e"))
+    top_y0 = snap(d1[3] + m1b)
+    rect(cell, "Metal1", tie_xc - a / 2, T.row_h, tie_xc + a / 2, top_y1)
+    rect(cell, "Metal1", tie_xc - a / 2, top_y0, d2[2], top_y1)
+    for s in (d0, d2):
+        rect(cell, "Metal1", s[0], s[1], s[2], top_y1)
+
+    # VSS: MN0's source jogs right past MP0's VDD strap and goes up to the top rail
+    src = _strap(mn, mn_x, ny0, 1)
+    vss_x0 = snap(d2[2] + m1b)
+    jog_y1 = snap(src[3] + m1b)
+    rect(cell, "Metal1", src[0], src[1], src[2], jog_y1)
+    rect(cell, "Metal1", src[0], src[3], vss_x0 + a, jog_y1)
+    rect(cell, "Metal1", vss_x0, src[3], vss_x0 + a, T.height)
+
+    # AN: MP0's middle diffusion straight down over MN0's drain to the lv gate contact
+    an_lo = snap(an_y - a / 2)
+    rect(cell, "Metal1", d1[0], an_lo, d1[2], d1[3])
+    rect(cell, "Metal1", an_gc - a / 2 - c1, an_lo, d1[2], snap(an_y + a / 2))
+
+    # A: gate contact on the bar under a Metal2 track; the pin spans the Metal1 track
+    a_xc = snap(round((d1[2] + vss_x0) / 2 / T.m2_pitch_x) * T.m2_pitch_x)
+    gate_contact(cell, a_xc, A_TRACK_Y)
+    pin(cell, "Metal1", "A", snap(d1[2] + m1b), snap(A_TRACK_Y - A_PIN_H / 2), snap(vss_x0 - m1b),
+        snap(A_TRACK_Y + A_PIN_H / 2))
+
+    # lower half: X joins the drains (the pin); VSS down, VDD up
+    xn, xp = _strap(inv_n, inv_x, n_y0, 0), _strap(inv_p, inv_x, p_y0, 0)
+    pin(cell, "Metal1", "X", xn[0], xn[1], xn[2], xp[3])
+    sn, spp = _strap(inv_n, inv_x, n_y0, 1), _strap(inv_p, inv_x, p_y0, 1)
+    rect(cell, "Metal1", sn[0], 0, sn[2], sn[3])
+    rect(cell, "Metal1", spp[0], spp[1], spp[2], T.row_h)
+    return layout, finish(layout, cell)
