@@ -15,6 +15,14 @@ schematic sub circuits that have no layout counterpart.  Every device of the cel
 compared against cdl/<cell>.cdl, and the pin check uses the cell's own CDL pins (the taps only
 add VDD/VDDH/VSS, which the cell has too).
 
+A CDL pin on no device (VDDH of a down-shifter: only its Metal3 track passes the cell) never
+reaches the comparison: the deck's RF MOS mapping purges every device-less net of the extracted
+layout netlist (rfmos_model_mapping.lvs: netlist.purge, whatever the run options), and
+simplify's purge_nets drops it and its pin from the schematic.  Such a pin is counted from the
+cell's own layout instead: a label of that name on a pin shape, on a metal net that carries no
+other label (not shorted to another pin).  A device on it in the layout still fails the
+comparison (the schematic net has none).
+
     python -m coral.signoff.lvs CELL --run-dir D            (build/gds + cdl/)
     python -m coral.signoff.lvs X.gds --cdl X.cdl [--topcell T] --run-dir D
 """
@@ -24,8 +32,11 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import klayout.db as db
+
 from coral import cells, kit
-from coral.signoff.arrays import GDS_DIR, REPO, in_context, resolve_gds, tap_name, tap_partner
+from coral.signoff.arrays import GDS_DIR, REPO, in_context, read_top, resolve_gds, tap_name, tap_partner
+from coral.signoff.template_qa import _Cell, _net_metal
 
 CDL_DIR = REPO / "cdl"
 MATCH = "Netlists match"
@@ -44,11 +55,18 @@ class LvsResult:
     seconds: float = 0.0
     context: str = ""                                   # "" or "tap | cell | tap"
     missing_tap_pins: list = field(default_factory=list)  # tap CDL pins absent in the context
+    deviceless_pins: list = field(default_factory=list)   # CDL pins on no device (the deck drops them)
+    deviceless_found: list = field(default_factory=list)  # of those, pins of their own net in the layout
+
+    @property
+    def counted_pins(self) -> list:
+        """Pins of the extracted netlist plus the device-less pins found in the layout."""
+        return self.layout_pins + self.deviceless_found
 
     @property
     def pins_ok(self) -> bool:
-        return (sorted(self.layout_pins) == sorted(self.expected_pins)
-                and len(self.layout_pins) == len(self.expected_pins) and not self.unnamed_pins
+        return (sorted(self.counted_pins) == sorted(self.expected_pins)
+                and len(self.counted_pins) == len(self.expected_pins) and not self.unnamed_pins
                 and not self.missing_tap_pins)
 
     @property
@@ -59,8 +77,11 @@ class LvsResult:
         verdict = "PASS" if self.passed else "FAIL"
         log = "match" if self.log_match and not self.log_mismatch else "NO MATCH"
         ctx = f" in context ({self.context})" if self.context else ""
+        dl = (f" + device-less {sorted(self.deviceless_found)} of {sorted(self.deviceless_pins)} (from the layout)"
+              if self.deviceless_pins else "")
         return (f"LVS {self.topcell}{ctx}: {verdict}: log {log}; pins layout "
-                f"{sorted(self.layout_pins)}{' + unnamed ' + str(self.unnamed_pins) if self.unnamed_pins else ''}"
+                f"{sorted(self.layout_pins)}{dl}"
+                f"{' + unnamed ' + str(self.unnamed_pins) if self.unnamed_pins else ''}"
                 f" vs CDL {sorted(self.expected_pins)}"
                 f"{'; tap pins missing ' + str(self.missing_tap_pins) if self.missing_tap_pins else ''}"
                 f"; {self.seconds:.1f} s; run dir {self.run_dir}")
@@ -97,6 +118,39 @@ def subckt_pins(text: str, name: str) -> list:
     raise ValueError(f"no .SUBCKT {name} in the netlist")
 
 
+def deviceless_pins(text: str, name: str) -> list:
+    """Pins of `.SUBCKT name` that no device or instance line of that subckt touches."""
+    inside, used = False, set()
+    for line in _logical_lines(text):
+        words = line.split()
+        head = words[0].upper()
+        if head == ".SUBCKT":
+            inside = len(words) > 1 and words[1].lower() == name.lower()
+        elif head == ".ENDS":
+            inside = False
+        elif inside and head[0] in "MX":
+            nodes = [w for w in words[1:] if "=" not in w and w != "/"]
+            used |= set(nodes[:4] if head[0] == "M" else nodes[:-1])
+    return [p for p in subckt_pins(text, name) if p not in used]
+
+
+def layout_pins_alone(gds, topcell: str, names) -> list:
+    """Of `names`, those the layout carries as a pin of a net of its own: a label on a
+    <metal>/25 text inside a <metal>/2 pin shape, on a metal net with no other label."""
+    c = _Cell(*read_top(gds, topcell))
+    found = []
+    for name in names:
+        on_pin = False
+        for m in ("Metal1", "Metal2", "Metal3"):
+            pins = c.region(m + ".pin")
+            on_pin |= any(t == name and pins.interacting(db.Region(db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1))).count()
+                          for t, p in c.texts(m + ".text"))   # a 2 nm box: a point region is empty
+        nets = [labels for labels, _ in _net_metal(c, name)]
+        if on_pin and nets and all(labels == {name} for labels in nets):
+            found.append(name)
+    return found
+
+
 def _unescape(pin: str) -> str:
     return pin.replace("\\", "")
 
@@ -118,9 +172,11 @@ def wrapper_cdl(cell: str, cell_cdl: Path, tap: str, tap_cdl: Path, top: str) ->
         ".ENDS", ""])
 
 
-def run_lvs(gds, cdl, run_dir, topcell: str | None = None, pins_of: str | None = None) -> LvsResult:
+def run_lvs(gds, cdl, run_dir, topcell: str | None = None, pins_of: str | None = None,
+            pin_layout=None) -> LvsResult:
     """Kit LVS of `gds` (top `topcell`) against `cdl`; the pin check expects the pins of
-    subckt `pins_of` (default: the top cell) in `cdl`."""
+    subckt `pins_of` (default: the top cell) in `cdl`.  Its device-less pins are looked for in
+    `pin_layout` ((gds, topcell); default the compared layout)."""
     gds, topcell = resolve_gds(gds, topcell)
     cdl = Path(cdl).resolve()
     if not cdl.is_file():
@@ -143,6 +199,9 @@ def run_lvs(gds, cdl, run_dir, topcell: str | None = None, pins_of: str | None =
         raise LvsToolError(f"run_lvs.py exit {proc.returncode}, no verdict in its log: "
                            f"see {run_dir / 'run_lvs.out'}")
     result.expected_pins = subckt_pins(cdl.read_text(), pins_of or topcell)
+    result.deviceless_pins = deviceless_pins(cdl.read_text(), pins_of or topcell)
+    if result.deviceless_pins:
+        result.deviceless_found = layout_pins_alone(*(pin_layout or (gds, topcell)), result.deviceless_pins)
     extracted = sorted(run_dir.glob("*_extracted.cir"))
     if extracted:
         pins = [_unescape(p) for p in subckt_pins(extracted[0].read_text(), topcell)]
@@ -176,7 +235,7 @@ def lvs_cell(cell: str, run_dir, gds_dir: Path = GDS_DIR, cdl_dir: Path = CDL_DI
     top = f"ctx_{cell}"
     cdl = run_dir / f"{top}.cdl"
     cdl.write_text(wrapper_cdl(cell, cell_cdl, tap, Path(cdl_dir) / f"{tap}.cdl", top))
-    result = run_lvs(gds, cdl, run_dir, top, pins_of=cell)
+    result = run_lvs(gds, cdl, run_dir, top, pins_of=cell, pin_layout=(Path(gds_dir) / f"{cell}.gds", cell))
     result.context = f"{tap} | {cell} | {tap}"
     return result
 
