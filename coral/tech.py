@@ -32,6 +32,7 @@ RULES = {
     "NW.e1.dig": 0.24,     # ... thick oxide, inside DigiBnd
     "NW.f": 0.24,          # NWell space to substrate tie
     "Act.a": 0.15, "Act.b": 0.21, "Act.d": 0.122,
+    "Act.c": 0.23,         # Activ drain/source extension past a gate (a width step in a stack)
     "TGO.a": 0.27,         # ThickGateOx extension over Activ
     "TGO.b": 0.27,         # ThickGateOx space to Activ outside it
     "TGO.c": 0.34,         # ThickGateOx extension over gate

@@ -172,6 +172,12 @@ CELLS = (
          faults=TEMPLATE_FAULTS + ("spacing_cut", "contact_removed", "input_swapped", "inner_node_cut",
                                    "hv_tie_removed", "nwell_gap", "lef_pin_moved",
                                    "liberty_delay_halved", "keepout_hv_activ")),
+    Cell("coral_ls_up_lp_x1", "coral.cells.ls_up_lp_x1", UP,
+         pins=(Pin("A", "input", "VDD"), Pin("X", "output", "VDDH")),
+         function=(("X", "A"),),
+         verilog="buf (X, A);",
+         corners=("typ", "slow"),
+         faults=TEMPLATE_FAULTS + ("contact_removed", "inner_node_cut", "hv_tie_removed")),
 )
 
 def _cdl_devices(path: Path, name: str) -> list:

@@ -3,6 +3,12 @@
 Gates run vertically; diffusion columns alternate with gates: d0 g0 d1 g1 ... dN.
 Origin: lower-left corner of Activ.  Every diffusion column gets a contact column and a
 Metal1 strap; p stacks get their pSD (the NWell and ThickGateOx come from the frame).
+
+Per-gate widths (`widths`, bottom-aligned; w is the tallest): devices of different widths
+share diffusion.  A column between two gates of different widths holds its contacts within
+the narrower one; the wider Activ reaches Act.c (drain/source extension) past its own gate
+and so stops mid_diff - Act.c short of the narrower gate (>= Gat.d from that gate's end cap).
+Each gate's poly ends gate_ext_top above its own Activ.
 """
 from dataclasses import dataclass
 
@@ -22,6 +28,7 @@ class MosStack:
     gate_ext_bot: float = 0.18   # GatPoly below Activ (>= Gat.c)
     gate_ext_top: float = 0.18   # GatPoly above Activ (>= Gat.c)
     lengths: tuple = ()          # per-gate lengths overriding l (e.g. a long-L keeper next to a driver)
+    widths: tuple = ()           # per-gate widths (bottom-aligned; w = the largest), e.g. a narrow keeper
 
     def __post_init__(self):
         problems = []
@@ -44,6 +51,18 @@ class MosStack:
                 problems.append(f"l={gl} um is off the 0.005 um grid")
         if self.w < wmin - 1e-9:
             problems.append(f"w={self.w} um is below the {self.flavor} minimum {wmin} um")
+        if self.widths:
+            if len(self.widths) != self.nf:
+                problems.append(f"widths has {len(self.widths)} entries for nf={self.nf} gates")
+            elif abs(max(self.widths) - self.w) > 1e-9:
+                problems.append(f"w={self.w} um must be the largest of widths {self.widths}")
+            for gw in self.widths:
+                if gw < wmin - 1e-9:
+                    problems.append(f"w={gw} um is below the {self.flavor} minimum {wmin} um")
+                if not on_grid(gw):
+                    problems.append(f"w={gw} um is off the 0.005 um grid")
+            if self.mid_diff - rule("Act.c") < rule("Gat.d") - 1e-9:
+                problems.append("a shared column is too narrow for a width step (Act.c + Gat.d)")
         if self.nf < 1:
             problems.append(f"nf={self.nf} must be at least 1")
         for name in ("gate_ext_bot", "gate_ext_top"):
@@ -64,6 +83,13 @@ class MosStack:
 
     def gate_l(self, j):
         return self.lengths[j] if self.lengths else self.l
+
+    def gate_w(self, j):
+        return self.widths[j] if self.widths else self.w
+
+    def col_w(self, i):
+        """Activ height of diffusion column i at its contacts: the narrower neighbour gate."""
+        return min(self.gate_w(j) for j in (i - 1, i) if 0 <= j < self.nf)
 
     def diff_x(self, i):
         """(x0, x1) of diffusion column i (0..nf)."""
@@ -95,23 +121,47 @@ class MosStack:
         """Metal1 strap over the contacts of diffusion i: (x0, y0, x1, y1)."""
         a = rule("Cnt.a")
         c = self.diff_center(i)
-        lo, hi = self.cont_span()
+        lo, hi = self.cont_span(i)
         return snap(c - a / 2), snap(lo - rule("M1.c1")), snap(c + a / 2), snap(hi + rule("M1.c1"))
 
-    def cont_span(self):
+    def cont_span(self, i=None):
+        """(y0, y1) of the contacts of diffusion i (any column when all gates share w)."""
         from coral.primitives.draw import cont_positions
-        ys = cont_positions(0.0, self.w, rule("Cnt.c.digibnd"))
+        h = self.w if i is None else self.col_w(i)
+        ys = cont_positions(0.0, h, rule("Cnt.c.digibnd"))
         return ys[0], ys[-1] + rule("Cnt.a")
+
+    def activ_boxes(self):
+        """Activ as (x0, y0, x1, y1) boxes (one when all gates share w)."""
+        if not self.widths:
+            return [(0.0, 0.0, self.length, self.w)]
+        boxes = []
+        for j in range(self.nf):
+            g0, g1 = self.gate_x(j)
+            boxes.append((g0, 0.0, g1, self.gate_w(j)))
+        step = rule("Act.c")                 # a wider gate's Activ past its edge in a stepped column
+        for i in range(self.nf + 1):
+            x0, x1 = self.diff_x(i)
+            boxes.append((x0, 0.0, x1, self.col_w(i)))
+            if 0 < i < self.nf:
+                wl, wr = self.gate_w(i - 1), self.gate_w(i)
+                if wl > wr:
+                    boxes.append((x0, 0.0, snap(x0 + step), wl))
+                elif wr > wl:
+                    boxes.append((snap(x1 - step), 0.0, x1, wr))
+        return boxes
 
     def draw(self, cell: db.Cell, x0=0.0, y0=0.0):
         """Draw at an offset; returns nothing (use the geometry methods to route)."""
-        rect(cell, "Activ", x0, y0, x0 + self.length, y0 + self.w)
+        for bx0, by0, bx1, by1 in self.activ_boxes():
+            rect(cell, "Activ", x0 + bx0, y0 + by0, x0 + bx1, y0 + by1)
         for j in range(self.nf):
             g0, g1 = self.gate_x(j)
-            rect(cell, "GatPoly", x0 + g0, y0 - self.gate_ext_bot, x0 + g1, y0 + self.w + self.gate_ext_top)
+            rect(cell, "GatPoly", x0 + g0, y0 - self.gate_ext_bot, x0 + g1,
+                 y0 + self.gate_w(j) + self.gate_ext_top)
         for i in range(self.nf + 1):
             c = self.diff_center(i)
-            cont_column(cell, x0 + c, y0, y0 + self.w, rule("Cnt.c.digibnd"))
+            cont_column(cell, x0 + c, y0, y0 + self.col_w(i), rule("Cnt.c.digibnd"))
             sx0, sy0, sx1, sy1 = self.m1_strap(i)
             rect(cell, "Metal1", x0 + sx0, y0 + sy0, x0 + sx1, y0 + sy1)
         if self.polarity == "p":
@@ -135,14 +185,16 @@ class MosStackPCell(db.PCellDeclarationHelper):
         self.param("gate_ext_bot", self.TypeDouble, "poly below Activ (um)", default=0.18)
         self.param("gate_ext_top", self.TypeDouble, "poly above Activ (um)", default=0.18)
         self.param("lengths", self.TypeString, "per-gate lengths, comma separated (um; empty: l)", default="")
+        self.param("widths", self.TypeString, "per-gate widths, comma separated (um; empty: w)", default="")
 
     def display_text_impl(self):
         return f"MosStack {self.flavor}{self.polarity} w={self.w} l={self.l} nf={self.nf}"
 
     def geometry(self):
         lengths = tuple(float(x) for x in self.lengths.split(",") if x.strip())
+        widths = tuple(float(x) for x in self.widths.split(",") if x.strip())
         return MosStack(self.flavor, self.polarity, self.w, self.l, self.nf, self.gate_ext_bot,
-                        self.gate_ext_top, lengths)
+                        self.gate_ext_top, lengths, widths)
 
     def coerce_parameters_impl(self):
         self.geometry()  # raises a clear error on bad input
