@@ -247,6 +247,16 @@ CELLS = (
                                    "hv_tie_removed", "nwell_gap", "lef_pin_moved",
                                    "liberty_delay_halved", "keepout_hv_activ"),
          central=True),
+    # the reference report's final circuit (LC.FIX); goals: no more static VDDH current nor
+    # VDDH energy per cycle than the cross-coupled shifter's
+    Cell("coral_ls_up_lp_x1", "coral.cells.ls_up_lp_x1", UP,
+         pins=(Pin("A", "input", "VDD"), Pin("X", "output", "VDDH")),
+         function=(("X", "A"),),
+         verilog="buf (X, A);",
+         corners=("typ", "slow"),
+         faults=TEMPLATE_FAULTS + ("contact_removed", "inner_node_cut", "hv_tie_removed"),
+         central=True,
+         below=(Below("coral_ls_up_xc_x1", ("i_vddh_a0", "i_vddh_a1", "e_vddh")),)),
     Cell("coral_ls_dn_x1", "coral.cells.ls_dn_x1", DOWN,
          pins=(Pin("A", "input", "VDDH"), Pin("X", "output", "VDD")),
          function=(("X", "A"),),
