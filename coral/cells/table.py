@@ -264,6 +264,14 @@ CELLS = (
          corners=("typ", "slow"),
          faults=TEMPLATE_FAULTS + ("contact_removed", "inner_node_cut", "hv_tie_removed"),
          central=True),
+    # isolation on the always-on 3.3 V side: ISO = 1 holds X at 0 whatever A does
+    Cell("coral_iso_and_lo_x1", "coral.cells.iso_and_lo_x1", ISOLATION,
+         pins=(Pin("A", "input", "VDDH"), Pin("ISO", "input", "VDDH", role="enable"), Pin("X", "output", "VDDH")),
+         function=(("X", "(A & !ISO)"),),
+         verilog="wire ISO_N;\nnot (ISO_N, ISO);\nand (X, A, ISO_N);",
+         corners=("typ", "slow"),
+         faults=TEMPLATE_FAULTS + ("contact_removed", "inner_node_cut", "hv_tie_removed", "pins_swapped"),
+         central=True),
 )
 
 def _cdl_devices(path: Path, name: str) -> list:
