@@ -29,6 +29,26 @@ def test_mos_stack_rejects_short_endcap():
         MosStack("hv", "p", 0.5, 0.40, 1, gate_ext_top=0.10)
 
 
+def test_mos_stack_per_gate_widths_are_checked():
+    with pytest.raises(ValueError, match=r"w=0.25 um is below the hv minimum 0.3"):
+        MosStack("hv", "p", 0.49, 0.40, 2, widths=(0.49, 0.25))
+    with pytest.raises(ValueError, match=r"w=0.49 um must be the largest of widths"):
+        MosStack("hv", "p", 0.49, 0.40, 2, widths=(0.30, 0.30))
+    with pytest.raises(ValueError, match=r"widths has 1 entries for nf=2"):
+        MosStack("hv", "p", 0.49, 0.40, 2, widths=(0.49,))
+
+
+def test_mos_stack_width_step_keeps_contacts_in_the_narrow_gate():
+    s = MosStack("hv", "p", 0.49, 0.40, 2, widths=(0.49, 0.30))
+    assert s.col_w(0) == 0.49 and s.col_w(1) == 0.30 and s.col_w(2) == 0.30
+    lo, hi = s.cont_span(1)
+    assert lo >= rule("Cnt.c.digibnd") - 1e-9 and hi <= 0.30 - rule("Cnt.c.digibnd") + 1e-9
+    # the wide gate's Activ reaches Act.c past it into the shared column, no further
+    x0, _ = s.diff_x(1)
+    steps = [b for b in s.activ_boxes() if b[3] == 0.49 and b[0] == x0]
+    assert steps and abs(steps[0][2] - steps[0][0] - rule("Act.c")) < 1e-9
+
+
 def test_mos_stack_geometry_follows_contact_rules():
     s = MosStack("hv", "n", 1.0, 0.45, 2)
     end = rule("Cnt.c.digibnd") + rule("Cnt.a") + rule("Cnt.f")

@@ -5,7 +5,8 @@ Coral cells are tapless (the library's tap ties the wells and the substrate besi
 leaves the body nets of a lone cell floating (e.g. `dw_0_0#`, `w_n48_350#`, and `sub` for the
 substrate side of the capacitors).  The returned
 netlist ties each body-only net as the tap would: substrate and nmos bodies to VSS, a pmos body to the one
-supply its devices' sources sit on; Magic's own output stays in <cell>.magic.spice.
+supply its devices' sources sit on, an NWell with no device to the supply of its half (VDD below
+the middle rail, VDDH above); Magic's own output stays in <cell>.magic.spice.
 The result is checked: the subckt exists, its devices are kit subcircuits, and (given the
 hand-written CDL) it has the CDL's pins and, per device model, the same number of fingers
 and total width.  Magic writes one device per finger, so fingers are compared, not lines.
@@ -17,6 +18,7 @@ from collections import defaultdict
 from pathlib import Path
 
 from coral import kit
+from coral.tech import TEMPLATE
 
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 WIDTH_TOL_UM = 0.005
@@ -65,16 +67,35 @@ def extract(gds: Path, cell: str, run_dir: Path, cdl: Path = None) -> Path:
     log.write_text(proc.stdout + proc.stderr)
     if proc.returncode or not raw.is_file():
         raise ExtractError(f"Magic did not write {raw} (rc {proc.returncode}; is {cell!r} in {gds}?); see {log}")
-    for net, to in tie_bodies(raw, out, cell).items():
+    for net, to in tie_bodies(raw, out, cell, run_dir / f"{cell}.ext").items():
         print(f"  {cell}: body net {net} tied to {to} (tapless cell)", flush=True)
     check(out, cell, cdl)
     return out
 
 
-def tie_bodies(raw: Path, out: Path, cell: str) -> dict:
+def _bare_wells(ext: Path) -> dict:
+    """NWell nodes of Magic's .ext file -> y of their lower-left corner (um)."""
+    if ext is None or not Path(ext).is_file():
+        return {}
+    unit_um, wells = None, {}
+    for line in Path(ext).read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["scale"] and len(words) >= 4:
+            unit_um = float(words[3]) / 100.0          # lambda in centimicrons
+        elif words[:1] == ["node"] and len(words) >= 7 and words[6] == "nw":
+            if unit_um is None:
+                raise ExtractError(f"{ext}: a node before the scale line")
+            wells[words[1].strip('"')] = int(words[5]) * unit_um
+    return wells
+
+
+def tie_bodies(raw: Path, out: Path, cell: str, ext: Path = None) -> dict:
     """Write `raw` to `out` with each body-only internal net renamed to the supply a tap would
     tie it to; returns {net: supply}.  A body net that mixes nmos and pmos, or whose pmos
-    sit on no single supply pin, is an error (the layout is broken, not the bench)."""
+    sit on no single supply pin, is an error (the layout is broken, not the bench).  An NWell
+    with no device in it at all (the frame's 1.2 V NWell of a cell with no lv pmos) only has
+    capacitors: the tap ties the lower half's NWell to VDD and the upper half's to VDDH (its
+    place comes from Magic's .ext file `ext`)."""
     text = Path(raw).read_text()
     ports, calls = _ports_and_calls(text, cell)
     port_of = {p.upper(): p for p in ports}
@@ -83,6 +104,11 @@ def tie_bodies(raw: Path, out: Path, cell: str) -> dict:
     for c in calls:
         if c[4] not in port_of.values() and c[4] not in channel:
             bodies.setdefault(c[4], []).append(c)
+    on_devices = channel | {c[4] for c in calls}
+    bare = {}
+    for net, y in _bare_wells(ext).items():
+        if net not in on_devices and net not in ports and re.search(rf"\s{re.escape(net)}\s", text + " "):
+            bare[net] = "VDD" if y < TEMPLATE.row_h else "VDDH"
     ties = {n: port_of["VSS"] for n in MAGIC_SUBSTRATE
             if "VSS" in port_of and n not in ports and re.search(rf"\s{n}\s", text)}
     for net, devs in bodies.items():
@@ -97,6 +123,10 @@ def tie_bodies(raw: Path, out: Path, cell: str) -> dict:
             raise ExtractError(f"{raw}: body net {net} of {[c[0] for c in devs]} has no single supply "
                                f"pin to tie to (candidates {sorted(supplies)}, pins {ports})")
         ties[net] = port_of[supplies.pop()]
+    for net, supply in bare.items():
+        if supply not in port_of:
+            raise ExtractError(f"{raw}: bare NWell {net} has no {supply} pin to tie to (pins {ports})")
+        ties[net] = port_of[supply]
     lines = []
     for line in text.splitlines():
         words = [ties.get(w, w) for w in line.split()]
