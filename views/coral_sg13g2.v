@@ -5,6 +5,61 @@
 `timescale 1ns/1ps
 
 `celldefine
+module coral_iso_and_lo_x1 (
+`ifdef USE_POWER_PINS
+    inout VDD,
+    inout VDDH,
+    inout VSS,
+`endif
+    input A,
+    input ISO,
+    output X
+);
+  wire ISO_N;
+  not (ISO_N, ISO);
+  and (X, A, ISO_N);
+  specify
+    (A => X) = (0.261, 0.167);
+    (ISO => X) = (0.230, 0.073);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module coral_ls_dn_x1 (
+`ifdef USE_POWER_PINS
+    inout VDD,
+    inout VDDH,
+    inout VSS,
+`endif
+    input A,
+    output X
+);
+  buf (X, A);
+  specify
+    (A => X) = (0.078, 0.372);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module coral_ls_up_lp_x1 (
+`ifdef USE_POWER_PINS
+    inout VDD,
+    inout VDDH,
+    inout VSS,
+`endif
+    input A,
+    output X
+);
+  buf (X, A);
+  specify
+    (A => X) = (0.397, 0.723);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module coral_ls_up_xc_x1 (
 `ifdef USE_POWER_PINS
     inout VDD,

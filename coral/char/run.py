@@ -21,6 +21,8 @@ LOADS_PF = (0.002, 0.005, 0.012, 0.025, 0.05)
 
 TSTEP_PS = 2          # 5 ps moves delays by ~0.1 ps, 20 ps by ~2 ps: 2 ps keeps well inside 0.5 ps
 SETTLE_NS = 8.0       # after an input edge: slow corner, 50 fF load settles in ~3 ns
+SETTLE_TRIES = 3      # a weak output (an isolation cell's series pmos into 50 fF at slow) gets
+                      # the settle time doubled, up to twice: the 1 % settle check stays as it is
 SETTLED_FRAC = 0.01   # output must be within 1 % of its rail when the next edge starts
 EDGE_AT_NS = 1.0
 
@@ -70,14 +72,14 @@ def _held(spec, corner, arc):
     return [f"v{_node(p)} {_node(p)} 0 {v * _pin_volts(spec, corner, p)}" for p, v in arc.side]
 
 
-def point_deck(subckt, spec: Cell, corner, arc, slew_ns, load_pf):
+def point_deck(subckt, spec: Cell, corner, arc, slew_ns, load_pf, settle_ns=SETTLE_NS):
     """The arc's input rises at EDGE_AT_NS, falls one window later (the other inputs held);
     measures both edges, the charge drawn from each rail and from the input source in each
     window."""
     vin, vout = _pin_volts(spec, corner, arc.pin), _pin_volts(spec, corner, arc.out)
     a, x = _node(arc.pin), _node(arc.out)
     ramp = _ramp_ns(slew_ns)
-    window = ramp + SETTLE_NS
+    window = ramp + settle_ns
     t_r, t_f = EDGE_AT_NS, EDGE_AT_NS + window
     stop = t_f + window
     out_r, out_f = ("fall", "rise") if arc.inverting else ("rise", "fall")
@@ -136,20 +138,15 @@ def simulate_point(subckt, spec, corner, arc, slew_ns, load_pf, run_dir, name="p
     """One transient of `arc` (coral.cells.logic.Arc) at (slew, load): delays/transitions in
     ns, energy per rail and window in pJ (charge drawn x rail voltage, nothing subtracted
     yet), input charge in pC."""
-    deck, window = point_deck(subckt, spec, corner, arc, slew_ns, load_pf)
-    meas = ngspice.run(deck, run_dir, name)
-    rails = spec.power_pins
-    keys = ["d_in_r", "d_in_f", "t_out_rise", "t_out_fall", "q_in_r", "q_in_f",
-            "v_out_after_r", "v_out_after_f"] + [f"q_{r.lower()}_{e}" for r in rails for e in "rf"]
-    where = f"{Path(run_dir) / name}.sp"
-    _need(meas, keys, where)
+    for attempt in range(SETTLE_TRIES):
+        meas, window, unsettled = _point_run(subckt, spec, corner, arc, slew_ns, load_pf, run_dir, name,
+                                             SETTLE_NS * 2 ** attempt)
+        if not unsettled:
+            break
+    if unsettled:
+        raise CharError(unsettled)
     volts = rail_volts(spec, corner)
-    vout = _pin_volts(spec, corner, arc.out)
-    end_r, end_f = (0.0, vout) if arc.inverting else (vout, 0.0)
-    for key, want in (("v_out_after_r", end_r), ("v_out_after_f", end_f)):
-        if abs(meas[key] - want) > SETTLED_FRAC * vout:
-            raise CharError(f"{where}: output {meas[key]:.3f} V at the end of a window, want {want} V "
-                            f"within {SETTLED_FRAC:.0%}: window {window:.2f} ns too short or cell broken")
+    rails = spec.power_pins
     return {
         "slew": slew_ns, "load": load_pf, "window": window,
         "cell_rise" if not arc.inverting else "cell_fall": meas["d_in_r"] * 1e9,
@@ -160,6 +157,24 @@ def simulate_point(subckt, spec, corner, arc, slew_ns, load_pf, run_dir, name="p
         "energy": {r: {"in_rise": -meas[f"q_{r.lower()}_r"] * volts[r] * 1e12,
                        "in_fall": -meas[f"q_{r.lower()}_f"] * volts[r] * 1e12} for r in rails},
     }
+
+
+def _point_run(subckt, spec, corner, arc, slew_ns, load_pf, run_dir, name, settle_ns):
+    """One transient; (measures, window, '' or why the output did not settle in the window)."""
+    deck, window = point_deck(subckt, spec, corner, arc, slew_ns, load_pf, settle_ns)
+    meas = ngspice.run(deck, run_dir, name)
+    rails = spec.power_pins
+    keys = ["d_in_r", "d_in_f", "t_out_rise", "t_out_fall", "q_in_r", "q_in_f",
+            "v_out_after_r", "v_out_after_f"] + [f"q_{r.lower()}_{e}" for r in rails for e in "rf"]
+    where = f"{Path(run_dir) / name}.sp"
+    _need(meas, keys, where)
+    vout = _pin_volts(spec, corner, arc.out)
+    end_r, end_f = (0.0, vout) if arc.inverting else (vout, 0.0)
+    for key, want in (("v_out_after_r", end_r), ("v_out_after_f", end_f)):
+        if abs(meas[key] - want) > SETTLED_FRAC * vout:
+            return meas, window, (f"{where}: output {meas[key]:.3f} V at the end of a window, want {want} V "
+                                  f"within {SETTLED_FRAC:.0%}: window {window:.2f} ns too short or cell broken")
+    return meas, window, ""
 
 
 def simulate_leakage(subckt, spec, corner, state, run_dir):

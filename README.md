@@ -20,54 +20,89 @@ The PCells also load into KLayout: `klayout -rm scripts/klayout_coral.py` puts t
 `coral` (DoubleHeightFrame, MosStack, TieRow, GateContact) in the GUI.
 
 One step on one cell: `make drc CELL=coral_ls_up_xc_x1` (also `lvs`, `nwb1`, `qa`,
-`originality`, `extract`, `sim CORNER=slow`); without `CELL` the step runs on every cell of
-the cell table it applies to (`extract`: cells with devices, `sim`: characterised cells) and
-fails at the end if one failed.  `make lib` (every characterised cell, extracted first),
+`originality`, `extract`, `sim CORNER=slow`, `ranges`, `clamp`); without `CELL` the step runs
+on every cell of the cell table it applies to (`extract`: cells with devices, `sim`:
+characterised cells, `ranges`: shifters, `clamp`: isolation cells) and fails at the end if one
+failed.  `make lib` (every characterised cell, extracted first),
 `make lef`, `make verilog`, `make pictures`, `make block`.
 
 ## Cells
 
+The mission's central set, signed off first in CI (cell table `central`):
+
 | cell | what | size | views |
 |---|---|---|---|
 | `coral_ls_up_xc_x1` | cross-coupled up-shifter A (1.2 V) -> X (3.3 V), tapless | 20 sites, 9.60 x 7.56 um = 72.6 um2 | GDS, LEF, Liberty typ/slow, Verilog, CDL |
+| `coral_ls_up_lp_x1` | low-power current-mirror up-shifter (the reference report's final circuit) A (1.2 V) -> X (3.3 V), tapless | 24 sites, 11.52 x 7.56 um = 87.1 um2 | GDS, LEF, Liberty typ/slow, Verilog, CDL |
+| `coral_ls_dn_x1` | down-shifter A (3.3 V) -> X (1.2 V), tapless | DN_SIZE | GDS, LEF, Liberty typ/slow, Verilog, CDL |
+| `coral_iso_and_lo_x1` | isolation on the always-on 3.3 V side: X = A & !ISO, all on VDDH, tapless | 17 sites, 8.16 x 7.56 um = 61.7 um2 | GDS, LEF, Liberty typ/slow (isolation cell), Verilog, CDL |
 | `coral_tap_dh` | double-height tap: ptap under both VSS rails, ntap under VDD, 3.3 V NWell tie to VDDH | 11 sites, 5.28 x 7.56 um = 39.9 um2 | GDS, LEF, Liberty (physical), Verilog, CDL |
 
-Both are drawn to the template's edge keep-outs (below), so any kit stdcell may stand beside
-them in either half.  Re-drawn to them, the shifter kept its 20 sites (its margin nmos moved
-0.43 um inward and MP2 went from L 1.00 to 0.99 um so that the pmos stack still fits the
-island); the tap grew from 10 to 11 sites (+3.6 um2): its island, 2.09 um clear of each edge,
-must still hold a contacted tie (0.74 um).
+Every cell is drawn to the template's edge keep-outs (below), so any kit stdcell may stand
+beside it in either half.
 
 ![coral_ls_up_xc_x1](docs/coral_ls_up_xc_x1.png)
 
-Circuit (`cdl/coral_ls_up_xc_x1.cdl`, the LVS reference, hand-written): an lv inverter
-(A -> AN) on VDD; hv nmos MN1/MN2 (2.0/0.45) pull NB/N low; cross-coupled hv pmos MP1
+**`coral_ls_up_xc_x1`** (`cdl/coral_ls_up_xc_x1.cdl`, the LVS reference, hand-written): an lv
+inverter (A -> AN) on VDD; hv nmos MN1/MN2 (2.0/0.45) pull NB/N low; cross-coupled hv pmos MP1
 (0.49/0.80) and MP2 (0.49/0.99) on VDDH, long so that the pull-downs win at 1.08 V; an hv
-output inverter MN3/MP3 (0.80/0.45, 2 x 0.49/0.40) drives X.  It starts from the cross-coupled
-converter of the reference report (`../shared/reference/`), re-sized for SG13G2 at the slow
-corner.
+output inverter MN3/MP3 (0.80/0.45, 2 x 0.49/0.40) drives X.  It starts from the
+cross-coupled converter of the reference report (`../shared/reference/`), re-sized for SG13G2
+at the slow corner.
 
-Figures after Magic extraction, 5 fF load, 100 MHz pulse train; the kit's own
-`sg13g2_LevelUp` is extracted and measured on the same bench at every run (CI prints both):
+![coral_ls_up_lp_x1](docs/coral_ls_up_lp_x1.png)
 
-| cell | corner | area | tpLH / tpHL | I(VDDH) static A=0 / A=1 | P(VDD) / P(VDDH) |
-|---|---|---|---|---|---|
-| coral_ls_up_xc_x1 | typ (tt, 27 C, 1.20 / 3.30 V) | 72.6 um2 | 437 / 660 ps | 0.76 / 0.49 pA | 1.24 / 50.0 uW |
-| coral_ls_up_xc_x1 | slow (ss, 125 C, 1.08 / 3.00 V) | | 1272 / 1294 ps | 49 / 31 pA | 0.98 / 50.0 uW |
-| kit sg13g2_LevelUp | typ | 95 um2 | 636 / 758 ps | 1.3 / 0.7 pA | 2.48 / 94.3 uW |
-| kit sg13g2_LevelUp | slow | | 1643 / 1575 ps | 92 / 41 pA | 2.06 / 89.9 uW |
+**`coral_ls_up_lp_x1`**: the report's final circuit (deck `LC.FIX`), device names as the
+report gives them (its N0 is A, its output N8 is X): input inverter MN1/MP1 (lv, A -> N1);
+the diode branch MP11 (diode) - MN31 (gate X) - MN11 (gate N1) pulls N3 only while X is
+still high; the mirror MP12 then lifts N5 and the output inverter MN21/MP21 pulls X low,
+which opens MN31: no static current.  MN12 (gate A) pulls N5 low against the narrow long
+keeper MP41 (gate X); MP42 (gate N5) shuts the mirror off.  Re-sized for SG13G2 by
+simulation (`../shared/reference` uses a 0.35 um 1.8/3.3 V process): the 1.2 V-driven hv nmos
+are wide (MN11 2.0/0.55: L 0.55 halves its leakage while X is high; MN12 1.5/0.45), the
+devices that fight them narrow and long (MP41, MP42 0.30/1.0).  One pmos stack shares every
+diffusion (`MosStack` per-gate widths keep the 0.30 devices narrow), ordered so the three N5
+gates sit under one poly bar: N5's wire capacitance costs the most energy.  Goals (cell table
+`below`): static VDDH current in both input states and VDDH energy per cycle below
+`coral_ls_up_xc_x1`'s on the same bench at typ and slow: met (figures below).
+
+![coral_ls_dn_x1](docs/coral_ls_dn_x1.png)
+
+**`coral_ls_dn_x1`**: only thick-oxide gates see A: an hv inverter on VDD (MP0 DN_MP0, MN0
+DN_MN0) and an lv inverter (MN1 DN_MN1, MP1 DN_MP1) drive X.  MP0's body is VDD, not VDDH, as
+in the kit's LevelDown: its upper NWell island is tied to VDD (a Metal1 riser from the middle
+rail), so the 1.2 V domain never forward-biases into VDDH and VDDH may be off.  Nothing of the
+cell touches VDDH but its Metal3 track.  Liberty `level_shifter_type : HL`, A's
+`related_power_pin` VDDH, input range 3.0..3.6 V, output 1.08..1.32 V.
+
+![coral_iso_and_lo_x1](docs/coral_iso_and_lo_x1.png)
+
+**`coral_iso_and_lo_x1`**: the 1.2 V core may be off or ramping while VDDH is on, so the clamp
+lives in the always-on 3.3 V domain: A, ISO and X all swing on VDDH, hv devices only, nothing
+on VDD.  An hv inverter (A -> AN) and an hv NOR2 (AN, ISO) -> X: ISO = 1 turns MN1 on and MP1
+off, so X = 0 whatever A does.  Liberty `is_isolation_cell`, `isolation_cell_enable_pin` on
+ISO, `isolation_cell_data_pin` on A, function `(A & !ISO)`, `power_down_function` on X.  With
+ISO = 1 and A swept 0..VDDH (DC), X stays below 10 % of VDDH (test; figures below).  The x1
+output rise goes through two series pmos: slow into large loads (at slow, 50 fF, the
+characterisation waits up to 32 ns for it to settle).
+
+FIGURES
 
 ## The cell table (`coral/cells/table.py`)
 
 The one place a cell is declared: its layout module, kind (`LH` up-shifter, `HL`
-down-shifter, `isolation`, `tap`, `fill`, `decap`), signal pins with direction and supply
-(the Liberty `related_power_pin`), function, Verilog model body, the corners it is
-characterised at, and the faults CI plants on it.  Every step loops over the table or takes
-one cell: `make cells`, the views (LEF class and pin directions, Liberty, Verilog), DRC / LVS
-/ NW.b1 / template QA, extraction and simulation, vectors against Verilog, the report
-(up-shifters are compared with the kit's `sg13g2_LevelUp`), the block (its up-shifters and
-the tap) and the faults.  `python -m coral.cells [--kind K] [--characterised] [--devices]`
-lists the cells.
+down-shifter, `isolation`, `tap`, `fill`, `decap`), signal pins with direction, supply (the
+Liberty `related_power_pin`) and role (`enable`: an isolation cell's clamp pin), function (a
+Liberty boolean string; `coral/cells/logic.py` derives every timing arc, its sense and the
+side-input values under which the output follows it), Verilog model body, the corners it is
+characterised at, the faults CI plants on it, whether it belongs to the central set (signed
+off first), and `below` goals (figures below another cell's on the same bench).  Every step
+loops over the table or takes one cell: `make cells`, the views (LEF class and pin
+directions, Liberty, Verilog), DRC / LVS / NW.b1 / template QA, extraction and simulation,
+vectors against Verilog, the report (shifters are compared with the kit's shifter of their
+kind), the block (its up-shifters and the tap) and the faults.
+`python -m coral.cells [--kind K] [--characterised] [--devices] [--central|--further]` lists
+the cells.
 
 Adding a cell: its layout module (`coral/cells/<module>.py` with `build()`), its hand-written
 CDL (`cdl/<cell>.cdl`) and one entry in the table; then `make cells views`.
@@ -113,9 +148,10 @@ coral/cells       the cell table; one module per cell, drawn from the PCells and
 coral/build.py    make cells -> build/gds/<cell>.gds
 coral/views       LEF (from the layout), Liberty (coral/char: our two-rail ngspice characterisation), Verilog, pictures
 coral/signoff     kit DRC, kit LVS, NW.b1, template QA, Magic extraction, Liberty checks, originality, faults
-coral/sim         ngspice runner (kit .spiceinit, one thread) and the cell bench
+coral/sim         ngspice runner (kit .spiceinit, one thread), the cell bench, the kit references, range corners
 block/            the OpenROAD block: counter + four shifters, DRC / NW.b1 / LVS on the merged GDS
-tests/            pytest, nproc workers, one run folder per worker (build/run/<worker>)
+tests/            pytest, nproc workers, one run folder per worker (build/run/<worker>);
+                  stage 1 the central set and the block, stage 2 the further cells (scripts/test.sh)
 ```
 
 How the sign-off is done, and why:
@@ -123,13 +159,14 @@ How the sign-off is done, and why:
   databases.  A tapless cell alone breaks the latch-up rules by design, so every cell is
   checked as placed: tap | cell | tap, and every tapless cell in an abutment array (tap, three
   copies R0/MY/R0, tap) with kit rows above and below.
-- **Abutment** (`coral/signoff/abutment.py`): one layout holds every cell of the table, R0
-  and MY, between every one of the kit's 84 stdcells (fill, decap, tie and antenna cells
-  included; R0 below, MX above, on the left and on the right), plus every ordered pair of
-  coral cells in both orientations (tap | a | b | tap); one kit DRC run and our NW.b1 check
-  must find nothing.  Today: 5 rows, 1727 x 38 um, 336 kit groups and 16 coral pairs; its DRC
-  takes about 3 minutes on one thread.  Each keep-out cut by one grid step on a copy
-  (faults `keepout_*`) fails it with the rule that sets the keep-out.
+- **Abutment** (`coral/signoff/abutment.py`): for each cell of the table one layout holds it,
+  R0 and MY, between every one of the kit's 84 stdcells (fill, decap, tie and antenna cells
+  included; R0 below, MX above, on the left and on the right), plus every ordered pair of it
+  with every coral cell signed off so far, in both orientations (tap | a | b | tap); one kit
+  DRC run and our NW.b1 check must find nothing.  One layout per cell (3 rows, 336 kit groups)
+  takes about 2 minutes of DRC on one thread, and the layouts spread over the workers.  Each
+  keep-out cut by one grid step on a copy (faults `keepout_*`) fails it with the rule that
+  sets the keep-out.
 - **NW.b1**: our own check (`coral/signoff/nwb1.py`): NWells are given their supply by tracing
   ties up through the metals to the labels; two supplies closer than 1.80 um, or a floating
   NWell, fail.
@@ -137,14 +174,35 @@ How the sign-off is done, and why:
   so a pass needs "Netlists match" in the log and the right pins.  The shifter is tapless, so
   its substrate and 1.2 V NWell only get their ties from the taps beside it: LVS runs on the
   flattened tap | cell | tap with the cell's pins, and every device is compared with
-  `cdl/coral_ls_up_xc_x1.cdl`.  The tap (no devices: the deck extracts nothing) is checked
-  beside the first cell of the table that has devices.
+  `cdl/<cell>.cdl`.  The tap (no devices: the deck extracts nothing) is checked beside the
+  first cell of the table that has devices.  A supply pin that no device of a cell uses (VDDH
+  of the down-shifter, VDD of the isolation cell: only the frame's track or rail passes) is
+  purged with its net by the kit deck on both sides, so the log says "match" without it; such
+  a pin is counted from the cell's own layout instead: its label on a pin shape, on a net that
+  carries no other label.  A device on it would still fail the comparison.
 - **Extraction + simulation**: Magic C extraction (the tapless bodies tied as the tap ties
-  them), ngspice 45 at typ and slow; a fixed 32-vector sequence gives the same samples as the
-  Verilog model in Icarus.
-- **Liberty**: characterised on the extracted netlist (5 slews x 5 loads, two-rail internal
-  power, leakage per state, level-shifter attributes); OpenSTA reads it without a warning;
-  the committed file must match a fresh characterisation within 1 % or 0.5 ps.
+  them; an NWell with no device in it, the isolation cell's 1.2 V NWell, to the supply of its
+  half), ngspice 45 at typ and slow; a fixed 32-vector sequence (a cell with more inputs first
+  walks every input state in Gray order) gives the same samples as the Verilog model in
+  Icarus.  Figures are those of the data arc (an isolation cell: A -> X with ISO = 0): delays,
+  static current of each supply in every input state, energy per cycle of each supply.
+- **Voltage ranges** (`coral/sim/ranges.py`, `make ranges`): the Liberty input and output
+  ranges are a claim: each shifter, extracted, follows its function at the four corners of
+  its input x output range in the kit's tt, ss, ff, sf and fs models at -40 and 125 C.
+- **Clamp** (`make clamp`): an isolation cell with ISO = 1 and A swept 0..VDDH (DC) keeps X
+  below 10 % of VDDH; the VDDH current with A at VDDH/2 is reported.
+- **Kit references**: the same bench measures the kit's `sg13g2_LevelUp` (extracted by Magic)
+  beside each up-shifter and the kit's `sg13g2_LevelDown` beside each down-shifter.  The
+  LevelDown carries the pad's ESD parts (a secondary protection with an rppd resistor that
+  Magic extracts as an unknown subcircuit), so its core is benched from the kit CDL without
+  them (`coral/sim/kitref.py`: the protection's pad and core sides joined, its substrate
+  resistor shorted), i.e. without wiring capacitance.  Footprints: the box of each kit cell's
+  own Activ, GatPoly and NWell (LevelUp 95.2 um2, LevelDown core 87.0 um2).
+- **Liberty**: characterised on the extracted netlist (every arc of the function: 5 slews x
+  5 loads, the other inputs held where the output follows; internal power per rail, leakage
+  per input state, level-shifter and isolation-cell attributes); OpenSTA reads it without a
+  warning; the committed file must match a fresh characterisation within 1 % or 0.5 ps, and
+  one point of every arc re-simulated within 5 % or 2 ps.
 - **Faults**: CI plants each fault the cell table lists for a cell (registry in
   `coral/signoff/faults.py`: fault -> plant function, catching steps) on a copy and checks
   that the named steps catch it.  Each fault finds its target in the cell's own geometry and
@@ -160,6 +218,10 @@ How the sign-off is done, and why:
 - Kit pSD reaches 0.16 um past the edge beside the devices (`buf_2`, `slgcp_1`) and 0.30 on
   the VSS-rail strip (`ebufn_2`, `slgcp_1`).
 `python -m coral.signoff.kit_neighbours` prints each limit with the kit cell that sets it.
+- The kit LVS deck drops a net that no device touches, with its pin, on both sides (its RF
+  MOS mapping purges the extracted netlist, `simplify` the schematic), whatever the options.
+- Magic names an NWell with no device in it (`w_n48_350#`, the frame's 1.2 V NWell) and gives
+  it only capacitors: left floating, ngspice's operating point is singular.
 
 ## Packages
 
