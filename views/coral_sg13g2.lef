@@ -96,7 +96,7 @@ MACRO coral_ls_dn_x1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN coral_ls_dn_x1 0 0 ;
-  SIZE 7.2 BY 7.56 ;
+  SIZE 8.16 BY 7.56 ;
   SYMMETRY Y ;
   SITE coral_dh_site ;
   PIN A
@@ -104,7 +104,7 @@ MACRO coral_ls_dn_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.98 5.76 4.58 6 ;
+        RECT 2.72 5.76 3.49 6 ;
     END
   END A
   PIN VDD
@@ -113,7 +113,7 @@ MACRO coral_ls_dn_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 7.2 4 ;
+        RECT 0 3.56 8.16 4 ;
     END
   END VDD
   PIN VDDH
@@ -121,7 +121,7 @@ MACRO coral_ls_dn_x1
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 0 6.52 7.2 6.92 ;
+        RECT 0 6.52 8.16 6.92 ;
     END
   END VDDH
   PIN VSS
@@ -130,8 +130,8 @@ MACRO coral_ls_dn_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 7.2 0.22 ;
-        RECT 0 7.34 7.2 7.78 ;
+        RECT 0 -0.22 8.16 0.22 ;
+        RECT 0 7.34 8.16 7.78 ;
     END
   END VSS
   PIN X
@@ -145,16 +145,19 @@ MACRO coral_ls_dn_x1
   OBS
     LAYER Metal1 ;
       RECT 2.38 4 2.54 6.865 ;
-      RECT 2.38 6.865 4.42 7.12 ;
-      RECT 2.86 6.425 3.02 6.865 ;
-      RECT 3.005 4.22 3.8 4.38 ;
+      RECT 2.38 6.865 4.45 7.12 ;
+      RECT 2.89 6.425 3.05 6.865 ;
+      RECT 3.005 4.22 3.83 4.38 ;
       RECT 3.31 0.22 3.47 0.86 ;
       RECT 3.31 2.09 3.47 3.56 ;
-      RECT 3.64 4.38 3.8 6.685 ;
-      RECT 4.42 6.425 4.58 7.12 ;
-      RECT 4.47 4.7 4.63 5.14 ;
-      RECT 4.63 4.96 4.92 5.14 ;
-      RECT 4.76 5.14 4.92 7.34 ;
+      RECT 3.67 4.38 3.83 6.085 ;
+      RECT 3.67 6.085 5.23 6.245 ;
+      RECT 3.67 6.245 3.83 6.685 ;
+      RECT 4.45 6.425 4.61 7.12 ;
+      RECT 4.5 4.63 4.66 5.41 ;
+      RECT 4.66 5.23 5.97 5.41 ;
+      RECT 5.23 6.085 5.39 6.685 ;
+      RECT 5.97 5.23 6.13 7.34 ;
   END
 END coral_ls_dn_x1
 

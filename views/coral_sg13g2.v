@@ -37,7 +37,7 @@ module coral_ls_dn_x1 (
 );
   buf (X, A);
   specify
-    (A => X) = (0.078, 0.372);
+    (A => X) = (0.075, 0.321);
   endspecify
 endmodule
 `endcelldefine
