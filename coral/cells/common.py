@@ -1,8 +1,18 @@
-"""Helpers every cell builder uses: a fresh cell holding the frame, PCell placement, flattening."""
+"""Helpers every cell builder uses: a fresh cell holding the frame, PCell placement, flattening,
+and the small pieces every cell draws the same way (a MosStack placed, its straps, a Via1 with
+its Metal1 patch, the lower half's lv rows)."""
 import klayout.db as db
 
+from coral.primitives.draw import rect
 from coral.primitives.library import place
-from coral.tech import DBU
+from coral.primitives.mos_stack import MosStack
+from coral.tech import DBU, TEMPLATE as T, rule, snap
+
+VIA_M1_HALF = 0.15   # Metal1 patch of 0.30 x 0.30 under a Via1: V1.c1 endcaps and M1.d area
+# the lower half's lv rows, as in a kit row: nmos pSD.j above the VSS-rail strip, pmos NW.c
+# inside the 1.2 V NWell
+LV_N_Y0 = snap(T.psd_rail_half + rule("pSD.j"))
+LV_P_Y0 = snap(T.nw_lv_y0 + rule("NW.c"))
 
 
 def new_cell(name: str, sites: int, hv_well: bool = True):
@@ -33,3 +43,52 @@ def finish(layout: db.Layout, cell: db.Cell):
         if layout.is_valid_cell_index(ci):
             layout.delete_cell(ci)
     return cell
+
+
+def place_stack(cell, s: MosStack, x0, y0):
+    """Place the MosStack PCell with the geometry `s` at (x0, y0)."""
+    place(cell, "MosStack", {"flavor": s.flavor, "polarity": s.polarity, "w": s.w, "l": s.l, "nf": s.nf,
+                             "gate_ext_bot": s.gate_ext_bot, "gate_ext_top": s.gate_ext_top,
+                             "lengths": ",".join(str(x) for x in s.lengths),
+                             "widths": ",".join(str(x) for x in s.widths)}, x0, y0)
+
+
+def strap(s: MosStack, x0, y0, i):
+    """The Metal1 strap of diffusion i of a stack placed at (x0, y0)."""
+    sx0, sy0, sx1, sy1 = s.m1_strap(i)
+    return x0 + sx0, y0 + sy0, x0 + sx1, y0 + sy1
+
+
+def via1_m1(cell, x, y):
+    """The Metal1 patch under a Via1 centred on (x, y)."""
+    h = VIA_M1_HALF
+    rect(cell, "Metal1", x - h, y - h, x + h, y + h)
+
+
+def lv_pmos_fits(w, what):
+    """An lv pmos of width w from LV_P_Y0 keeps pSD.i below the VDD rail's pSD."""
+    if LV_P_Y0 + w > T.psd_lv_y1 - rule("pSD.i") + 1e-9:
+        raise ValueError(f"{what} w={w} um does not fit under the VDD rail")
+
+
+def lv_inverter(cell, n: dict, p: dict, x: float):
+    """The lower half's lv inverter at x: the nmos (n: w, l) on LV_N_Y0, the pmos above it on
+    LV_P_Y0, the nmos gate running up into the pmos gate.  Returns the (nmos, pmos) stacks."""
+    inv_n = MosStack("lv", "n", n["w"], n["l"], 1, gate_ext_top=snap(LV_P_Y0 - LV_N_Y0 - n["w"]))
+    inv_p = MosStack("lv", "p", p["w"], p["l"], 1)
+    lv_pmos_fits(inv_p.w, "lv pmos")
+    place_stack(cell, inv_n, x, LV_N_Y0)
+    place_stack(cell, inv_p, x, LV_P_Y0)
+    return inv_n, inv_p
+
+
+def vss_bus(cell, left, right, joined):
+    """VSS of the upper half: the outer straps `left` and `right` of the margin nmos run up
+    into the top rail; a bus under the nmos band (M1.e above the VDD rail) joins `left` to the
+    source strap `joined` of a band device.  Straps are (x0, y0, x1, y1)."""
+    bus_y0 = snap(T.row_h + T.rail_w / 2 + rule("M1.e"))
+    bus_y1 = snap(bus_y0 + rule("M1.b"))
+    rect(cell, "Metal1", left[0], bus_y0, left[2], T.height)
+    rect(cell, "Metal1", right[0], right[1], right[2], T.height)
+    rect(cell, "Metal1", left[0], bus_y0, joined[2], bus_y1)
+    rect(cell, "Metal1", joined[0], bus_y0, joined[2], joined[3])

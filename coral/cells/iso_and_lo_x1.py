@@ -22,7 +22,7 @@ and from the VDDH diffusion up to the frame's Metal3 track.  VDD: only the frame
 """
 import math
 
-from coral.cells.common import new_cell, finish
+from coral.cells.common import VIA_M1_HALF, finish, new_cell, place_stack as _place_stack, strap as _strap, via1_m1
 from coral.primitives.contacts import gate_contact
 from coral.primitives.draw import rect, via_stack, pin
 from coral.primitives.frame import hv_nwell_box
@@ -40,24 +40,10 @@ SIZES = {
     "p": dict(w=0.49, l=0.40),
 }
 
-VIA_M1_HALF = 0.15   # Metal1 patch of 0.30 x 0.30 under a Via1: V1.c1 endcaps and M1.d area
-
-
-def _place_stack(cell, s: MosStack, x0, y0):
-    place(cell, "MosStack", {"flavor": s.flavor, "polarity": s.polarity, "w": s.w, "l": s.l, "nf": s.nf,
-                             "gate_ext_bot": s.gate_ext_bot, "gate_ext_top": s.gate_ext_top,
-                             "lengths": ",".join(str(x) for x in s.lengths)}, x0, y0)
-
-
-def _strap(s: MosStack, x0, y0, i):
-    sx0, sy0, sx1, sy1 = s.m1_strap(i)
-    return x0 + sx0, y0 + sy0, x0 + sx1, y0 + sy1
-
-
 def _via1(cell, x, y):
     """Via1 with its Metal1 patch (the Metal2 above is the caller's)."""
-    h, v = VIA_M1_HALF, rule("V1.a")
-    rect(cell, "Metal1", x - h, y - h, x + h, y + h)
+    v = rule("V1.a")
+    via1_m1(cell, x, y)
     rect(cell, "Via1", x - v / 2, y - v / 2, x + v / 2, y + v / 2)
 
 

@@ -33,7 +33,7 @@ just above the rail; X on the Metal2 track x=2.88 so a via lands on the pin.
 """
 import math
 
-from coral.cells.common import new_cell, finish
+from coral.cells.common import LV_N_Y0, LV_P_Y0, finish, lv_pmos_fits, new_cell, place_stack as _place_stack, strap as _strap
 from coral.primitives.contacts import gate_contact
 from coral.primitives.draw import rect, pin
 from coral.primitives.frame import hv_nwell_box
@@ -58,17 +58,6 @@ A_PIN_H = 0.24       # A pin height: covers the track's 0.16 um wire with margin
 X_TRACK_X = 2.88     # Metal2 track (6 x 0.48) over the X pin
 VSS_CLEAR = 0.58     # VSS line to MP0's last (AN) strap: M1.b would allow 0.18, but there
                      # AN's coupling to VSS cost 7 ps of tpHL at slow (extracted); past 0.58 no more gain
-
-
-def _place_stack(cell, s: MosStack, x0, y0):
-    place(cell, "MosStack", {"flavor": s.flavor, "polarity": s.polarity, "w": s.w, "l": s.l, "nf": s.nf,
-                             "gate_ext_bot": s.gate_ext_bot, "gate_ext_top": s.gate_ext_top,
-                             "lengths": ",".join(str(x) for x in s.lengths)}, x0, y0)
-
-
-def _strap(s: MosStack, x0, y0, i):
-    sx0, sy0, sx1, sy1 = s.m1_strap(i)
-    return x0 + sx0, y0 + sy0, x0 + sx1, y0 + sy1
 
 
 def build(sizes=None):
@@ -133,13 +122,11 @@ def build(sizes=None):
     # --- lv inverter in the lower half: X |AN| supply, X on a Metal2 track; its gate poly
     # runs up under the VDD rail to AN's contact just above it (left of MN0, Gat.b)
     an_y = snap(T.row_h + T.rail_w / 2 + rule("M1.e") + a / 2)          # M1.e from the rail
-    n_y0 = snap(T.psd_rail_half + rule("pSD.j"))                         # pSD.j from the VSS-rail strip
-    p_y0 = snap(T.nw_lv_y0 + rule("NW.c"))                               # NW.c inside the 1.2 V NWell
+    n_y0, p_y0 = LV_N_Y0, LV_P_Y0
     on, op = sz["out_n"], sz["out_p"]
     inv_n = MosStack("lv", "n", on["w"], on["l"], 1, gate_ext_top=snap(p_y0 - n_y0 - on["w"]))
     inv_p = MosStack("lv", "p", op["w"], op["l"], 1, gate_ext_top=snap(an_y - p_y0 - op["w"]))
-    if p_y0 + op["w"] > T.psd_lv_y1 - rule("pSD.i") + 1e-9:
-        raise ValueError(f"MP1 w={op['w']} um does not fit under the VDD rail")
+    lv_pmos_fits(op["w"], "MP1")
     inv_x = snap(X_TRACK_X - inv_n.diff_center(0))
     _place_stack(cell, inv_n, inv_x, n_y0)
     _place_stack(cell, inv_p, inv_x, p_y0)

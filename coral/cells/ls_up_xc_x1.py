@@ -16,7 +16,8 @@ margin devices reaches down into the lower-half channel).
 Three Metal1 channels route the upper half: a VSS bus under the nmos band, N between the
 bands (to P1's gate), NB above the pmos band (to the P2/PO gates).
 """
-from coral.cells.common import new_cell, finish
+from coral.cells.common import (LV_N_Y0, LV_P_Y0, VIA_M1_HALF, finish, lv_inverter, new_cell,
+                                place_stack as _place_stack, strap as _strap, via1_m1 as _via1_m1, vss_bus)
 from coral.primitives.contacts import gate_contact
 from coral.primitives.draw import rect, via_stack, pin
 from coral.primitives.frame import hv_nwell_box
@@ -46,25 +47,6 @@ Y_CH = 1.625        # centre of the lower-half Metal1 channel between the lv nmo
 
 def _stack(flavor, pol, w, l, nf=1, **kw):
     return MosStack(flavor, pol, w, l, nf, **kw)
-
-
-def _place_stack(cell, s: MosStack, x0, y0):
-    place(cell, "MosStack", {"flavor": s.flavor, "polarity": s.polarity, "w": s.w, "l": s.l, "nf": s.nf,
-                             "gate_ext_bot": s.gate_ext_bot, "gate_ext_top": s.gate_ext_top,
-                             "lengths": ",".join(str(x) for x in s.lengths)}, x0, y0)
-
-
-def _strap(s: MosStack, x0, y0, i):
-    sx0, sy0, sx1, sy1 = s.m1_strap(i)
-    return x0 + sx0, y0 + sy0, x0 + sx1, y0 + sy1
-
-
-VIA_M1_HALF = 0.15   # Metal1 patch of 0.30 x 0.30 under a Via1: V1.c1 endcaps and M1.d area
-
-
-def _via1_m1(cell, x, y):
-    h = VIA_M1_HALF
-    rect(cell, "Metal1", x - h, y - h, x + h, y + h)
 
 
 def build(sizes=None):
@@ -129,30 +111,14 @@ def build(sizes=None):
     rect(cell, "GatPoly", po_c - gl / 2, ny0 + on["w"], po_c + gl / 2, py0)
 
     # --- lv inverter in the lower half
-    inv_n = _stack("lv", "n", sz["inv_n"]["w"], sz["inv_n"]["l"], 1)
-    n_y0 = snap(T.psd_rail_half + rule("pSD.j"))                     # pSD.j from the VSS-rail strip
-    p_y0 = snap(T.nw_lv_y0 + rule("NW.c"))                           # NW.c inside the 1.2 V NWell
-    inv_n = _stack("lv", "n", sz["inv_n"]["w"], sz["inv_n"]["l"], 1,
-                   gate_ext_top=snap(p_y0 - n_y0 - sz["inv_n"]["w"]))
-    inv_p = _stack("lv", "p", sz["inv_p"]["w"], sz["inv_p"]["l"], 1)
-    if p_y0 + inv_p.w > T.psd_lv_y1 - rule("pSD.i") + 1e-9:
-        raise ValueError(f"lv pmos w={inv_p.w} um does not fit under the VDD rail")
+    n_y0, p_y0 = LV_N_Y0, LV_P_Y0
     inv_x = 2.40
-    _place_stack(cell, inv_n, inv_x, n_y0)
-    _place_stack(cell, inv_p, inv_x, p_y0)
+    inv_n, inv_p = lv_inverter(cell, sz["inv_n"], sz["inv_p"], inv_x)
 
     # ================= routing =================
     # VSS: outer straps of the margin devices up into the top rail; a bus under the nmos
     # band from the left strap to NO's source
-    bus_y0 = snap(T.row_h + T.rail_w / 2 + rule("M1.e"))
-    bus_y1 = snap(bus_y0 + m1b)
-    l_vss = _strap(n2, n2_x, ny0, 0)
-    r_vss = _strap(n2, n1_x, ny0, 1)
-    no_vss = _strap(no, no_x, ny0, 0)
-    rect(cell, "Metal1", l_vss[0], bus_y0, l_vss[2], T.height)
-    rect(cell, "Metal1", r_vss[0], r_vss[1], r_vss[2], T.height)
-    rect(cell, "Metal1", l_vss[0], bus_y0, no_vss[2], bus_y1)
-    rect(cell, "Metal1", no_vss[0], bus_y0, no_vss[2], no_vss[3])
+    vss_bus(cell, _strap(n2, n2_x, ny0, 0), _strap(n2, n1_x, ny0, 1), _strap(no, no_x, ny0, 0))
 
     # N: N2 drain -> the stack's N diffusion -> P1 gate, in the channel between the bands
     ch_y1 = snap(py0 - rule("Cnt.e"))
