@@ -10,7 +10,7 @@ echo "[test] pytest with $workers workers"
 # routed block among them); stage 2, the further cells, only once stage 1 passed.
 # The routed block is the longest test: list it first so a worker starts it at once.
 run_stage() {
-  CORAL_STAGE=$1 .venv/bin/python -m pytest -n "$workers" --dist worksteal -p no:cacheprovider -ra \
+  CORAL_STAGE=$1 .venv/bin/python -m pytest -n "$workers" --dist worksteal -p no:cacheprovider -ra --durations=15 \
       tests/test_block.py tests
 }
 echo "[test] stage 1: central cells ($(.venv/bin/python -m coral.cells --central | tr '\n' ' '))and the block"
