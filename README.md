@@ -11,6 +11,10 @@ make          # the library: venv, cells (build/gds), views (LEF, Liberty, Veril
 make test     # every sign-off step as tests, then the figures and UNMET.md  (= .ci/run)
 ```
 
+`make test` runs in two stages: first the central set (the cell table's `central` cells) with
+the routed block and every test that names no cell; the further cells only once that passed.
+On this machine `.ci/run` on a fresh clone takes 11 minutes with 8 cores.
+
 `make` needs the machine's tools on PATH (KLayout 0.30, Magic 8.3, ngspice 45, OpenROAD,
 OpenSTA, Yosys, Icarus), the kit in `$PDK_ROOT/ihp-sg13g2` and `$PYTHON_EXE` (a Python with
 klayout for the kit's `run_drc.py` / `run_lvs.py`).  Without the kit, set-up and tests stop
@@ -34,7 +38,7 @@ The mission's central set, signed off first in CI (cell table `central`):
 |---|---|---|---|
 | `coral_ls_up_xc_x1` | cross-coupled up-shifter A (1.2 V) -> X (3.3 V), tapless | 20 sites, 9.60 x 7.56 um = 72.6 um2 | GDS, LEF, Liberty typ/slow, Verilog, CDL |
 | `coral_ls_up_lp_x1` | low-power current-mirror up-shifter (the reference report's final circuit) A (1.2 V) -> X (3.3 V), tapless | 24 sites, 11.52 x 7.56 um = 87.1 um2 | GDS, LEF, Liberty typ/slow, Verilog, CDL |
-| `coral_ls_dn_x1` | down-shifter A (3.3 V) -> X (1.2 V), tapless | DN_SIZE | GDS, LEF, Liberty typ/slow, Verilog, CDL |
+| `coral_ls_dn_x1` | down-shifter A (3.3 V) -> X (1.2 V), tapless | 17 sites, 8.16 x 7.56 um = 61.7 um2 | GDS, LEF, Liberty typ/slow, Verilog, CDL |
 | `coral_iso_and_lo_x1` | isolation on the always-on 3.3 V side: X = A & !ISO, all on VDDH, tapless | 17 sites, 8.16 x 7.56 um = 61.7 um2 | GDS, LEF, Liberty typ/slow (isolation cell), Verilog, CDL |
 | `coral_tap_dh` | double-height tap: ptap under both VSS rails, ntap under VDD, 3.3 V NWell tie to VDDH | 11 sites, 5.28 x 7.56 um = 39.9 um2 | GDS, LEF, Liberty (physical), Verilog, CDL |
 
@@ -68,8 +72,10 @@ gates sit under one poly bar: N5's wire capacitance costs the most energy.  Goal
 
 ![coral_ls_dn_x1](docs/coral_ls_dn_x1.png)
 
-**`coral_ls_dn_x1`**: only thick-oxide gates see A: an hv inverter on VDD (MP0 DN_MP0, MN0
-DN_MN0) and an lv inverter (MN1 DN_MN1, MP1 DN_MP1) drive X.  MP0's body is VDD, not VDDH, as
+**`coral_ls_dn_x1`**: only thick-oxide gates see A: an hv inverter on VDD (MP0 3 x 0.49/0.40,
+MN0 0.70/0.45) and an lv inverter (MN1 0.50/0.13, MP1 1.00/0.13) drive X.  MP0, which pulls AN
+up with only VDD of overdrive, takes three fingers of the whole pmos band so that tpHL beats
+the kit's LevelDown core at both corners (17 sites; 15 with two fingers could not).  MP0's body is VDD, not VDDH, as
 in the kit's LevelDown: its upper NWell island is tied to VDD (a Metal1 riser from the middle
 rail), so the 1.2 V domain never forward-biases into VDDH and VDDH may be off.  Nothing of the
 cell touches VDDH but its Metal3 track.  Liberty `level_shifter_type : HL`, A's
@@ -86,7 +92,39 @@ ISO = 1 and A swept 0..VDDH (DC), X stays below 10 % of VDDH (test; figures belo
 output rise goes through two series pmos: slow into large loads (at slow, 50 fF, the
 characterisation waits up to 32 ns for it to settle).
 
-FIGURES
+Figures after Magic extraction (CI prints them at every run), 5 fF load, 100 MHz pulse train,
+data arc (the isolation cell: A -> X with ISO = 0); static current into the cell per supply
+(VDD / VDDH) and input state; energy per cycle per supply.  typ: tt, 27 C, 1.20 / 3.30 V;
+slow: ss, 125 C, 1.08 / 3.00 V.  The kit's shifters are measured on the same bench: its
+`sg13g2_LevelUp` extracted, its `sg13g2_LevelDown` core from the kit CDL (no wiring, see
+Flow).
+
+| cell | corner | area um2 | tpLH / tpHL ps | static pA, VDD / VDDH: A=0; A=1 | energy per cycle pJ, VDD / VDDH |
+|---|---|---|---|---|---|
+| coral_ls_up_xc_x1 | typ | 72.6 | 437 / 660 | 26.6 / 0.76; 45.4 / 0.49 | 0.012 / 0.500 |
+| coral_ls_up_xc_x1 | slow | | 1272 / 1294 | 73.6 / 49.4; 390 / 30.8 | 0.010 / 0.500 |
+| coral_ls_up_lp_x1 | typ | 87.1 | 383 / 713 | 26.6 / 0.67; 45.4 / 0.34 | 0.013 / 0.437 |
+| coral_ls_up_lp_x1 | slow | | 829 / 1433 | 73.6 / 45.2; 390 / 28.2 | 0.010 / 0.366 |
+| kit sg13g2_LevelUp | typ | 95.2 | 636 / 758 | 180 / 1.31; 171 / 0.66 | 0.025 / 0.943 |
+| kit sg13g2_LevelUp | slow | | 1643 / 1575 | 713 / 91.8; 1761 / 41.2 | 0.021 / 0.899 |
+| coral_ls_dn_x1 | typ | 61.7 | 69 / 317 | 58.4 / 0; 26.7 / 0 | 0.021 / 0 |
+| coral_ls_dn_x1 | slow | | 103 / 547 | 396 / 0; 77.7 / 0 | 0.018 / 0 |
+| kit sg13g2_LevelDown core | typ | 87.0 | 47 / 365 | 268 / 0; 180 / 0 | 0.060 / 0 |
+| kit sg13g2_LevelDown core | slow | | 70 / 582 | 1792 / 0; 726 / 0 | 0.048 / 0 |
+| coral_iso_and_lo_x1 | typ | 61.7 | 256 / 158 | VDDH 0.26 / 0.19 / 0.33 / 0.27 (A ISO = 00 / 01 / 10 / 11) | 0 / 0.136 |
+| coral_iso_and_lo_x1 | slow | | 404 / 242 | VDDH 18.7 / 12.1 / 23.8 / 29.6 | 0 / 0.112 |
+
+- The low-power up-shifter meets its goals: static VDDH current (A = 0 / 1) and VDDH energy
+  per cycle below the cross-coupled shifter's at both corners (typ -12 % / -31 % current,
+  -13 % energy; slow -9 % / -9 %, -27 %); it is faster on tpLH, slower on tpHL.  Both
+  up-shifters beat the kit's LevelUp on delay, VDDH energy (about half) and area.
+- The down-shifter beats the kit's LevelDown core on tpHL (-13 % typ, -6 % slow), area
+  (-29 %) and energy, not on tpLH (69 vs 47 ps typ): the kit's core drives with five times
+  wider devices.  That miss is a row of `UNMET.md`.
+- The isolation cell, ISO = 1 and A swept 0..VDDH (DC): X stays at 0.000 mV (limit 10 % of
+  VDDH); with A at VDDH/2 the inverter draws 26.8 uA (typ) / 14.9 uA (slow) from VDDH.
+- Every shifter follows its function at the corners of its Liberty voltage ranges (VDD
+  1.08 / 1.32 V x VDDH 3.0 / 3.6 V) in tt, ss, ff, sf and fs at -40 and 125 C, extracted.
 
 ## The cell table (`coral/cells/table.py`)
 
