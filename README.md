@@ -13,7 +13,7 @@ make test     # every sign-off step as tests, then the figures and UNMET.md  (= 
 
 `make test` runs in two stages: first the central set (the cell table's `central` cells) with
 the routed block and every test that names no cell; the further cells only once that passed.
-On this machine `.ci/run` on a fresh clone takes 11 minutes with 8 cores.
+On this machine `.ci/run` on a fresh clone takes 11 minutes with 8 cores, 33 minutes with 2.
 
 `make` needs the machine's tools on PATH (KLayout 0.30, Magic 8.3, ngspice 45, OpenROAD,
 OpenSTA, Yosys, Icarus), the kit in `$PDK_ROOT/ihp-sg13g2` and `$PYTHON_EXE` (a Python with
