@@ -13,6 +13,8 @@ VIA_M1_HALF = 0.15   # Metal1 patch of 0.30 x 0.30 under a Via1: V1.c1 endcaps a
 # inside the 1.2 V NWell
 LV_N_Y0 = snap(T.psd_rail_half + rule("pSD.j"))
 LV_P_Y0 = snap(T.nw_lv_y0 + rule("NW.c"))
+# an island's NWell tie: one column of Cont across it, Cnt.c (in DigiBnd) on both sides
+ISLAND_TIE_W = snap(rule("Cnt.a") + 2 * rule("Cnt.c.digibnd"))
 
 
 def new_cell(name: str, sites: int, hv_well: bool = True):
@@ -92,3 +94,12 @@ def vss_bus(cell, left, right, joined):
     rect(cell, "Metal1", right[0], right[1], right[2], T.height)
     rect(cell, "Metal1", left[0], bus_y0, joined[2], bus_y1)
     rect(cell, "Metal1", joined[0], bus_y0, joined[2], joined[3])
+
+
+def island_tie(cell, x0, y0, length):
+    """An ntap (no pSD) running up from (x0, y0), `length` tall and ISLAND_TIE_W wide, Cont at
+    the minimum pitch from its middle; returns the x of its contacts."""
+    place(cell, "TieRow", {"kind": "ntap", "length": length, "height": ISLAND_TIE_W,
+                           "pitch": rule("Cnt.a") + rule("Cnt.b"), "first": snap(length / 2),
+                           "psd": False, "vertical": True}, x0, y0)
+    return snap(x0 + ISLAND_TIE_W / 2)

@@ -22,11 +22,11 @@ and from the VDDH diffusion up to the frame's Metal3 track.  VDD: only the frame
 """
 import math
 
-from coral.cells.common import VIA_M1_HALF, finish, new_cell, place_stack as _place_stack, strap as _strap, via1_m1
+from coral.cells.common import (ISLAND_TIE_W, island_tie, VIA_M1_HALF, finish, new_cell,
+                                place_stack as _place_stack, strap as _strap, via1_m1)
 from coral.primitives.contacts import gate_contact
 from coral.primitives.draw import rect, via_stack, pin
 from coral.primitives.frame import hv_nwell_box
-from coral.primitives.library import place
 from coral.primitives.mos_stack import MosStack
 from coral.tech import GRID, TEMPLATE as T, keepout, rule, snap
 
@@ -73,7 +73,7 @@ def build(sizes=None):
     sp = MosStack("hv", "p", p["w"], p["l"], 3)
     bx0, by0, bx1, by1 = hv_nwell_box(w)
     cnt_c = rule("Cnt.c.digibnd")
-    tie_w = snap(a + 2 * cnt_c)
+    tie_w = ISLAND_TIE_W
     nx0 = bx0
     tie_x0 = snap(nx0 + rule("NW.e1.dig"))
     # tie -> pmos Activ: Act.b, and pSD (pSD.c before the pmos) Cnt.g1 past the tie's contact
@@ -94,9 +94,7 @@ def build(sizes=None):
     psd_x0 = sp_x - rule("pSD.c")
     psd_x1 = sp_x + max(sp.length + rule("pSD.c"), sp.gate_x(2)[1] + rule("pSD.i1"))
     rect(cell, "pSD", psd_x0, py0 + p["w"], psd_x1, T.height - T.psd_rail_half)
-    place(cell, "TieRow", {"kind": "ntap", "length": p["w"], "height": tie_w, "pitch": a + rule("Cnt.b"),
-                           "first": snap(p["w"] / 2), "psd": False, "vertical": True}, tie_x0, py0)
-    tie_xc = snap(tie_x0 + tie_w / 2)
+    tie_xc = island_tie(cell, tie_x0, py0, p["w"])
 
     # --- nmos stack in the nmos band: AN |MN0| VSS |MN1| X |MN2| VSS, left end under the pmos'
     n = sz["n"]

@@ -33,11 +33,11 @@ just above the rail; X on the Metal2 track x=2.88 so a via lands on the pin.
 """
 import math
 
-from coral.cells.common import LV_N_Y0, LV_P_Y0, finish, lv_pmos_fits, new_cell, place_stack as _place_stack, strap as _strap
+from coral.cells.common import (ISLAND_TIE_W, island_tie, LV_N_Y0, LV_P_Y0, finish, lv_pmos_fits, new_cell,
+                                place_stack as _place_stack, strap as _strap)
 from coral.primitives.contacts import gate_contact
 from coral.primitives.draw import rect, pin
 from coral.primitives.frame import hv_nwell_box
-from coral.primitives.library import place
 from coral.primitives.mos_stack import MosStack
 from coral.tech import TEMPLATE as T, rule, snap
 
@@ -85,7 +85,7 @@ def build(sizes=None):
         raise ValueError(f"MP0 finger w={ip['w']} um exceeds the pmos band {T.hv_p_y1 - py0:.2f} um")
     sp = MosStack("hv", "p", ip["w"], ip["l"], ip["nf"], gate_ext_bot=snap(py0 - bar_y0))
     cnt_c = rule("Cnt.c.digibnd")
-    tie_w = snap(a + 2 * cnt_c)
+    tie_w = ISLAND_TIE_W
     tie_x0 = snap(bx0 + rule("NW.e1.dig"))
     tie_xc = snap(tie_x0 + tie_w / 2)
     # tie -> pmos Activ: Act.b, and pSD (pSD.c before the pmos) Cnt.g1 past the tie's contact
@@ -104,8 +104,7 @@ def build(sizes=None):
     psd_x0 = sp_x - rule("pSD.c")
     psd_x1 = sp_x + max(sp.length + rule("pSD.c"), sp.gate_x(sp.nf - 1)[1] + rule("pSD.i1"))
     rect(cell, "pSD", psd_x0, py0 + ip["w"], psd_x1, T.height - T.psd_rail_half)
-    place(cell, "TieRow", {"kind": "ntap", "length": ip["w"], "height": tie_w, "pitch": a + rule("Cnt.b"),
-                           "first": snap(ip["w"] / 2), "psd": False, "vertical": True}, tie_x0, py0)
+    island_tie(cell, tie_x0, py0, ip["w"])
 
     # --- MN0 in the nmos band under MP0: AN |A| VSS, its drain right under MP0's first AN
     # diffusion (AN is one straight Metal1 line), its gate up into the A bar

@@ -25,12 +25,12 @@ MP21's drain (the pin); above it, as far from X as the pmos band allows, N3 on t
 drain, MP42/MP11 drain, the MP11/MP12 gates) and N5 on the right (MP12/MP41 drain, MN12
 drain); N5 again above the pmos band (the MP21/MP42 gate bar to MP12/MP41's drain).
 """
-from coral.cells.common import (LV_N_Y0, LV_P_Y0, VIA_M1_HALF, finish, lv_inverter, new_cell,
-                                place_stack as _place_stack, strap as _strap, via1_m1 as _via1_m1, vss_bus)
+from coral.cells.common import (ISLAND_TIE_W, island_tie, LV_N_Y0, LV_P_Y0, VIA_M1_HALF, finish,
+                                lv_inverter, new_cell, place_stack as _place_stack, strap as _strap,
+                                via1_m1 as _via1_m1, vss_bus)
 from coral.primitives.contacts import gate_contact
 from coral.primitives.draw import rect, via_stack, pin
 from coral.primitives.frame import hv_nwell_box
-from coral.primitives.library import place
 from coral.primitives.mos_stack import MosStack
 from coral.tech import TEMPLATE as T, keepout, rule, snap
 
@@ -111,7 +111,7 @@ def build(sizes=None):
     _fits("pmos", py0 + pw, T.hv_p_y1)
     sp = MosStack("hv", "p", pw, max(lens), 6, lengths=lens, widths=wids)
     cnt_c, enc = rule("Cnt.c.digibnd"), rule("NW.c1.dig")
-    tie_w = snap(a + 2 * cnt_c)
+    tie_w = ISLAND_TIE_W
     tie_x0 = snap(nx0 + rule("NW.e1.dig"))
     # tie -> pmos Activ: Act.b, and pSD (pSD.c before the pmos) Cnt.g1 past the tie's contact
     gap = max(rule("Act.b"), rule("pSD.c") + rule("Cnt.g1") - cnt_c, rule("pSD.c") + rule("pSD.d1"))
@@ -123,9 +123,7 @@ def build(sizes=None):
     # pSD of the pmos band reaches up to the top-rail strip (pSD.b: no gap under 0.31)
     psd_x1 = sp_x + max(sp.length + rule("pSD.c"), sp.gate_x(sp.nf - 1)[1] + rule("pSD.i1"))
     rect(cell, "pSD", sp_x - rule("pSD.c"), py0 + pw, psd_x1, T.height - T.psd_rail_half)
-    place(cell, "TieRow", {"kind": "ntap", "length": pw, "height": tie_w, "pitch": a + rule("Cnt.b"),
-                           "first": snap(pw / 2), "psd": False, "vertical": True}, tie_x0, py0)
-    tie_xc = snap(tie_x0 + tie_w / 2)
+    tie_xc = island_tie(cell, tie_x0, py0, pw)
     g = [_gate(sp, sp_x, j) for j in range(sp.nf)]         # MP21 MP21 MP42 MP11 MP12 MP41
     col = [snap(sp_x + sp.diff_center(i)) for i in range(sp.nf + 1)]   # VDDH X VDDH N3 VDDH N5 VDDH
 

@@ -16,12 +16,12 @@ margin devices reaches down into the lower-half channel).
 Three Metal1 channels route the upper half: a VSS bus under the nmos band, N between the
 bands (to P1's gate), NB above the pmos band (to the P2/PO gates).
 """
-from coral.cells.common import (LV_N_Y0, LV_P_Y0, VIA_M1_HALF, finish, lv_inverter, new_cell,
-                                place_stack as _place_stack, strap as _strap, via1_m1 as _via1_m1, vss_bus)
+from coral.cells.common import (ISLAND_TIE_W, island_tie, LV_N_Y0, LV_P_Y0, VIA_M1_HALF, finish,
+                                lv_inverter, new_cell, place_stack as _place_stack, strap as _strap,
+                                via1_m1 as _via1_m1, vss_bus)
 from coral.primitives.contacts import gate_contact
 from coral.primitives.draw import rect, via_stack, pin
 from coral.primitives.frame import hv_nwell_box
-from coral.primitives.library import place
 from coral.primitives.mos_stack import MosStack
 from coral.tech import TEMPLATE as T, keepout, rule, snap
 
@@ -81,7 +81,7 @@ def build(sizes=None):
     nx1 = snap(min(bx1, n1_x - rule("NW.d1.dig")))
     rect(cell, "NWell", nx0, by0, nx1, by1)
     cnt_c, enc = rule("Cnt.c.digibnd"), rule("NW.c1.dig")
-    tie_w = snap(a + 2 * cnt_c)
+    tie_w = ISLAND_TIE_W
     tie_x0 = snap(nx0 + rule("NW.e1.dig"))
     # tie -> pmos Activ: Act.b, and pSD (pSD.c before the pmos) Cnt.g1 past the tie's contact
     gap = max(rule("Act.b"), rule("pSD.c") + rule("Cnt.g1") - cnt_c, rule("pSD.c") + rule("pSD.d1"))
@@ -94,9 +94,7 @@ def build(sizes=None):
     psd_x0 = sp_x - rule("pSD.c")
     psd_x1 = sp_x + max(sp.length + rule("pSD.c"), sp.gate_x(3)[1] + rule("pSD.i1"))
     rect(cell, "pSD", psd_x0, py0 + pw, psd_x1, T.height - T.psd_rail_half)
-    place(cell, "TieRow", {"kind": "ntap", "length": pw, "height": tie_w, "pitch": a + rule("Cnt.b"),
-                           "first": snap(pw / 2), "psd": False, "vertical": True}, tie_x0, py0)
-    tie_xc = snap(tie_x0 + tie_w / 2)
+    tie_xc = island_tie(cell, tie_x0, py0, pw)
 
     # --- output nmos NO under the left PO finger, gates joined between the bands
     on = sz["out_n"]
