@@ -12,7 +12,7 @@ CELL    ?=
 CORNER  ?= typ
 
 .PHONY: all setup cells drc lvs nwb1 qa originality extract sim ranges clamp lib lef verilog library views pictures \
-        block test clean
+        block unmet test clean
 
 all: setup cells views pictures
 
@@ -83,6 +83,10 @@ pictures:
 # --- the sign-off block through OpenROAD-flow-scripts (block/config.mk includes flow/coral.mk)
 block: cells
 	$(PY) -m block.run
+
+# the "Not built yet" part of UNMET.md, from ../shared/spec/library.yaml and the project
+unmet:
+	$(PY) -m coral.unmet
 
 test: setup cells
 	bash scripts/test.sh

@@ -42,16 +42,10 @@ def figures_of(bench_result: dict, area: float, cell: str) -> dict:
     return out
 
 
-def unmet_rows() -> list:
-    """Table rows of UNMET.md (header and separator excluded)."""
-    if not UNMET.exists():
-        return []
-    rows = [line for line in UNMET.read_text().splitlines() if line.startswith("|")]
-    return [r for r in rows[2:] if r.strip("|- ")]
-
-
 def listed_unmet(key: str) -> bool:
-    return any(key in row for row in unmet_rows())
+    """A missed figure (its key: cell, corner, figure) has its row in UNMET.md's hand-kept part."""
+    from coral.unmet import figure_rows
+    return any(key in row for row in figure_rows(UNMET))
 
 
 def kit_misses(cell, figures: dict, kit: dict) -> list:

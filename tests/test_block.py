@@ -62,6 +62,10 @@ def test_block_through_orfs(library_gds, run_dir):
     for i in logic:
         have[i["master"]] = have.get(i["master"], 0) + 1
     assert have == want
+    # the brief's row block_every_cell (tests/proofs.yaml): every cell of the table is in the
+    # routed block, the tap included
+    unused = set(cells.names()) - {i["master"] for i in insts}
+    assert not unused, f"cells of the table the routed block does not use: {sorted(unused)}"
     assert all(n >= block_run.PER_SHIFTER for c, n in have.items() if cells.get(c).kind == cells.UP)
     assert all(i["status"] == "PLACED" and i["orient"] in ("R0", "MY") for i in logic), logic
     assert taps and all(i["source"] == "DIST" and i["name"].startswith("TAP_") for i in taps), taps

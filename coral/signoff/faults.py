@@ -329,12 +329,18 @@ def _hv_nwell(c) -> db.Region:
     return db.Region([p for p in _region(c, "NWell").each() if p.bbox().bottom > above])
 
 
+def hv_tie_contacts(c) -> list:
+    """The Cont shapes of the ntaps in the 3.3 V NWell of a flat cell (none: the cell ties no
+    3.3 V NWell)."""
+    tie = (_region(c, "Activ") & _hv_nwell(c)) - _region(c, "pSD") - _region(c, "GatPoly")
+    return [s for s in c.shapes(_layer(c.layout(), "Cont")).each() if (tie & db.Region(s.bbox())).count()]
+
+
 def hv_tie_removed(cell, gds_dir, out_dir):
     """Every contact of the ntaps in the 3.3 V NWell."""
     ly, c = _load(gds_dir, _entry(cell).name)
-    tie = (_region(c, "Activ") & _hv_nwell(c)) - _region(c, "pSD") - _region(c, "GatPoly")
     li = _layer(ly, "Cont")
-    conts = [s for s in c.shapes(li).each() if (tie & db.Region(s.bbox())).count()]
+    conts = hv_tie_contacts(c)
     if not conts:
         raise FaultError(f"{c.name}: no 3.3 V NWell tie contact found")
     for s in conts:

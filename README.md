@@ -29,7 +29,8 @@ on every cell of the cell table it applies to (`extract`: cells with devices, `s
 characterised cells, `ranges`: shifters, `clamp`: isolation cells) and fails at the end if one
 failed.  `make lib` (every characterised cell, extracted first),
 `make lef`, `make verilog`, `make library` (the library CDL and the flow's cell table),
-`make pictures`, `make block` (the sign-off block through OpenROAD-flow-scripts).
+`make pictures`, `make block` (the sign-off block through OpenROAD-flow-scripts), `make unmet`
+(the "Not built yet" part of `UNMET.md`, from the brief: see Unmet).
 
 ## Cells
 
@@ -257,6 +258,8 @@ coral/signoff     kit DRC, kit LVS, NW.b1, template QA, Magic extraction, Libert
 coral/sim         ngspice runner (kit .spiceinit, one thread), the cell bench, the kit references, range corners
 flow/             the ORFS include (coral.mk) and its Tcl: taps, VDDH grid, protection, checks, STA
 block/            the sign-off block: an ORFS design config that includes flow/coral.mk, its RTL and SDC
+coral/unmet.py    the "Not built yet" part of UNMET.md from the brief (make unmet); tests/proofs.yaml
+                  names the test that proves each use-case row
 tests/            pytest, nproc workers, one run folder per worker (build/run/<worker>);
                   stage 1 the central set and the block, stage 2 the further cells (scripts/test.sh)
 ```
@@ -347,5 +350,33 @@ supply, so Liberty comes from our own ngspice characterisation (`coral/char`).
 
 ## Unmet
 
-`UNMET.md` holds every figure not met yet, one row each; CI prints it.  No release while it
-holds a row.
+`UNMET.md` is the one list of what the library does not hold yet; CI prints it at the end of
+every run, and no release (tag, version bump) is cut while it holds a row.  It has two parts:
+
+- **Figures not met** (kept by hand): every figure measured and missed, with its number.  The
+  bench's test fails when a goal is missed (against the kit's shifter of its kind, or a `below`
+  goal of the cell table) and this part has no row for it.
+- **Not built yet** (written by `make unmet`, i.e. `python -m coral.unmet`): a row for every
+  cell, use-case row, fault and corner of the brief, `../shared/spec/library.yaml`, that the
+  project does not hold yet.  Never edit it by hand: `tests/test_unmet.py` fails when it differs
+  from what the command writes (`python -m coral.unmet --check` says how; `--counts` counts).
+
+What counts as built:
+- a **cell**: it is in the cell table (CI then signs it off through every step, or fails);
+- a **row**: `tests/proofs.yaml` names the pytest node id that proves it and pytest collects
+  that test (a node id without parameters stands for all of its parametrisations); a proof
+  that names a row id the brief does not know, or a test that is not collected, fails the
+  suite;
+- a **fault**: the fault registry (`coral/signoff/faults.py`) knows it, the cell table plants
+  it on each of the brief's cells for it (`all`: every cell of the table; `with_hv_tie`: every
+  cell whose layout, drawn afresh, ties a 3.3 V NWell island; a list: each of those cells, in
+  the table), and there the registry names the brief's steps among those that must catch it
+  (`steps`: all of them; `any_of`: at least one);
+- a **corner**: a Liberty file in `views/` carries the corner's process, VDD, VDDH and
+  temperature (read from the file, not its name: the typ file at 27 C is not the brief's typ
+  at 25 C) and holds every cell with signal pins the corner is for (`cells: shifters`: the
+  shifters).
+
+Cells and faults beyond the brief are welcome and make no row.  Each rule has a case just inside
+it and one just past it on copies of the brief, the proofs, the cell table, the fault registry
+and the Liberty files (`tests/test_unmet.py`).
