@@ -30,5 +30,7 @@ echo
 .venv/bin/python -m coral.report
 echo
 echo "== UNMET.md =="
+# the counts (tests/test_unmet.py is the gate that UNMET.md is up to date)
+.venv/bin/python -m coral.unmet --check --counts || true
 cat UNMET.md
 exit $rc

@@ -348,6 +348,21 @@ workers, `pyyaml` to read the block's spec.  Replacements: **klayout-pex** insta
 extraction uses **Magic 8.3** (C only); **lctime** is not served and **charlib** takes one
 supply, so Liberty comes from our own ngspice characterisation (`coral/char`).
 
+**lclayout** (LibreCell's layout generator), tried again in a scratch venv (`pip install
+lclayout`, 2026-12-17): version 0.0.18 installs from PyPI as pure Python with its z3 solver and
+takes KLayout 0.30.12, but it ships no technology file (its README's example is not in the
+package), so one is written by hand.  With KLayout 0.30 every layout run stops in its last
+clean-up step (`RuntimeError: There are multiple conversion constructors available to convert
+object of type PolygonWithProperties to type Region ... in Region.__iadd__`, a KLayout API
+change; the same runs finish with KLayout 0.29).  At the kit's numbers (0.48 um gate pitch,
+3.78 um row, kit layers): an inverter places and routes but fails the kit's `run_drc.py` (M1.b,
+Cnt.g2, LU.b); a NAND2 does not route (`assert len(closest_terminal) == 1`): a contact between
+two gates 0.48 um apart keeps only 0.095 um to each gate, under Cnt.f (0.11 um).  It
+knows one supply and one ground (a second supply: `AssertionError: Multiple supply net names`),
+one nmos and one pmos row, no ThickGateOx and no `sg13_hv_*` devices (a model name's first
+letter picks the polarity).  So the cells are built by our own KLayout PCells
+(`coral/primitives`) with klayout.db.
+
 ## Unmet
 
 `UNMET.md` is the one list of what the library does not hold yet; CI prints it at the end of
