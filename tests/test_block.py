@@ -33,6 +33,18 @@ def _checks(odb, report, route_drc):
     return proc.returncode, json.loads(report.read_text())
 
 
+def _unused(names, instances) -> list:
+    """Cells of `names` that no instance of the block is a copy of."""
+    return sorted(set(names) - {i["master"] for i in instances})
+
+
+def test_every_cell_gate_names_the_one_cell_left_out():
+    names = cells.names()
+    every = [{"master": n} for n in names]
+    assert _unused(names, every) == []
+    assert _unused(names, every[1:]) == [names[0]]
+
+
 def test_block_through_orfs(library_gds, run_dir):
     out = run_dir / "block"
     # share the cores with the other test workers
@@ -64,8 +76,8 @@ def test_block_through_orfs(library_gds, run_dir):
     assert have == want
     # the brief's row block_every_cell (tests/proofs.yaml): every cell of the table is in the
     # routed block, the tap included
-    unused = set(cells.names()) - {i["master"] for i in insts}
-    assert not unused, f"cells of the table the routed block does not use: {sorted(unused)}"
+    unused = _unused(cells.names(), insts)
+    assert not unused, f"cells of the table the routed block does not use: {unused}"
     assert all(n >= block_run.PER_SHIFTER for c, n in have.items() if cells.get(c).kind == cells.UP)
     assert all(i["status"] == "PLACED" and i["orient"] in ("R0", "MY") for i in logic), logic
     assert taps and all(i["source"] == "DIST" and i["name"].startswith("TAP_") for i in taps), taps
