@@ -3,6 +3,7 @@ and, when every cell is built, the library GDS build/coral_sg13g2.gds (every cel
 what a flow merges into a block, ADDITIONAL_GDS of flow/coral.mk).
 
     python -m coral.build [CELL ...] [--out build/gds] [--library build/coral_sg13g2.gds]
+    python -m coral.build --library-only     the library GDS from the cells in --out (make)
 """
 import argparse
 import os
@@ -58,7 +59,16 @@ def main(argv=None):
     ap.add_argument("--out", default="build/gds", type=Path)
     ap.add_argument("--library", default=LIBRARY_GDS, type=Path,
                     help="the library GDS, written when every cell is built")
+    ap.add_argument("--library-only", action="store_true",
+                    help="only write the library GDS, from the built cells in --out")
     args = ap.parse_args(argv)
+    if args.library_only:
+        missing = [n for n in cells.names() if not (args.out / f"{n}.gds").is_file()]
+        if missing:
+            sys.exit(f"error: cells not built in {args.out}: {', '.join(missing)}")
+        path = build_library([args.out / f"{n}.gds" for n in cells.names()], args.library)
+        print(f"[cells] library -> {path}", flush=True)
+        return
     names = args.cells or cells.names()
     try:
         for name in names:

@@ -6,6 +6,9 @@ cd "$(dirname "$0")/.."
 workers=$(nproc)
 export TMPDIR=${TMPDIR:-/tmp}        # Yosys' abc hangs on long TMPDIR paths
 echo "[test] pytest with $workers workers"
+# each test's core-seconds (tests/conftest.py), summed per step at the end (coral.cost)
+export CORAL_COST_DIR=${CORAL_COST_DIR:-build/report/cost}
+rm -rf "$CORAL_COST_DIR"
 # Stage 1: the central cells (cell table `central`) and every test that names no cell (the
 # routed block among them); stage 2, the further cells, only once stage 1 passed.
 # The routed block is the longest test: list it first so a worker starts it at once.
@@ -26,6 +29,9 @@ else
   run_stage further
   rc=$?
 fi
+echo
+echo "== core-seconds of this run per step, and the projection for the brief =="
+.venv/bin/python -m coral.cost || true
 echo
 .venv/bin/python -m coral.report
 echo

@@ -4,6 +4,7 @@ run folder per xdist worker so concurrent DRC/LVS/ngspice runs never share files
 Stages (scripts/test.sh): CORAL_STAGE=central runs every test that names no cell and every
 test of a central cell (the cell table's `central` flag: the mission's central set); then
 CORAL_STAGE=further runs the tests of the other cells, only once the central stage passed.
+A test of all the cells of a stage at once has a `stage` parameter instead.
 Without CORAL_STAGE everything runs.  A test "of a cell" has a `cell` parameter."""
 import os
 from pathlib import Path
@@ -27,6 +28,26 @@ def _stage():
     return stage
 
 
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_protocol(item, nextitem):
+    """Record the test's core-seconds (setup, call, teardown; its programs included) for the
+    cost summary (coral.cost): CORAL_COST_DIR or build/report/cost, one file per worker.  A
+    pytest that a test runs (e.g. collecting the tests) records nothing: its cost is the test's."""
+    from coral import cost
+    if os.environ.get("CORAL_COST_IN_TEST"):
+        yield
+        return
+    meter = cost.Meter()
+    os.environ["CORAL_COST_IN_TEST"] = item.nodeid
+    try:
+        yield
+    finally:
+        del os.environ["CORAL_COST_IN_TEST"]
+    core_s, wall_s = meter.read()
+    callspec = getattr(item, "callspec", None)
+    cost.record(item.nodeid, callspec.params if callspec else {}, core_s, wall_s)
+
+
 def pytest_configure(config):
     config.addinivalue_line("markers", "slow_flow: runs the OpenROAD block")
     _stage()
@@ -41,8 +62,12 @@ def pytest_collection_modifyitems(config, items):
     keep, drop = [], []
     for item in items:
         callspec = getattr(item, "callspec", None)
-        cell = callspec.params.get("cell") if callspec else None
-        wanted = (cell is None or cell in central) if stage == "central" else (cell is not None and cell not in central)
+        params = callspec.params if callspec else {}
+        cell = params.get("cell")
+        if "stage" in params:                  # a test of all the cells of one stage
+            wanted = params["stage"] == stage
+        else:
+            wanted = (cell is None or cell in central) if stage == "central" else (cell is not None and cell not in central)
         (keep if wanted else drop).append(item)
     if drop:
         config.hook.pytest_deselected(items=drop)

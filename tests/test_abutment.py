@@ -2,9 +2,10 @@
 
 - The template's kit edge limits (coral/tech.py KIT_EDGE_LIMITS) equal what the kit's
   sg13g2_stdcell.gds requires, measured again here: not looser, not tighter.
-- For each coral cell, one layout holds it (R0 and MY) between every kit stdcell (R0 below, MX
-  above, left and right) and beside every coral cell signed off so far; one kit DRC run
-  (--no_density) and our NW.b1 check find nothing on it.
+- One layout per CI stage holds each cell of the stage (R0 and MY) with every kit stdcell (R0
+  below, MX above) on both its edges, and beside every coral cell signed off so far
+  (coral.signoff.abutment); one kit DRC run (--no_density, flat) and our NW.b1 check find
+  nothing on it.
 - Each edge keep-out cut by one grid step (0.005 um) fails that layout: the keepout_* faults
   of coral.signoff.faults, planted per the cell table and run by tests/test_faults.py.
 """
@@ -23,13 +24,40 @@ def test_kit_edge_limits_are_what_the_kit_requires(pdk):
     assert not wrong, "\n".join(wrong)
 
 
-@pytest.mark.parametrize("cell", cells.names())
-def test_every_kit_cell_and_every_coral_cell_beside(gds_dir, run_dir, cell, stage_cells):
-    gds = abutment.build(run_dir, [cell], gds_dir=gds_dir, partners=stage_cells)
-    result = drc.run_drc(gds, run_dir / "drc")
+STAGE_CELLS = {"central": cells.central(), "further": [c for c in cells.names() if c not in cells.central()]}
+
+
+@pytest.mark.parametrize("stage", [s for s, names in STAGE_CELLS.items() if names])
+def test_every_kit_cell_and_every_coral_cell_beside(gds_dir, run_dir, stage, stage_cells):
+    gds = abutment.build(run_dir, STAGE_CELLS[stage], gds_dir=gds_dir, partners=stage_cells)
+    result, wells = abutment.check(gds)
     assert result.clean, result.summary()
-    wells = nwb1.check_gds(gds)
     assert wells.clean, wells.summary()
+
+
+def test_the_abutment_layout_holds_every_meeting(tmp_path, gds_dir):
+    """Every kit cell on both edges of each cell in both orientations, every coral meeting."""
+    import klayout.db as db
+    cell = cells.central()[0]
+    gds = abutment.build(tmp_path, [cell], gds_dir=gds_dir, partners=cells.names())
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.top_cell()
+    # the lower row, left to right: (cell, mirrored); a coral cell mirrored is MY
+    lower = sorted((inst.trans.disp.x, inst.cell.name, inst.trans.is_mirror())
+                   for inst in top.each_inst() if inst.trans.disp.y == 0)
+    lower = [(name, mirrored) for _, name, mirrored in lower]
+    kit_names = abutment.kit_cell_names()
+    faced = set()                          # (kit cell, its edge, the coral edge it faces)
+    for left, mid, right in zip(lower, lower[1:], lower[2:]):
+        if mid[0] in kit_names:
+            # a coral cell R0 shows its right edge to its right neighbour, MY its left edge
+            faced.add((mid[0], "left", "left" if left[1] else "right"))
+            faced.add((mid[0], "right", "right" if right[1] else "left"))
+    want = {(k, e, c) for k in kit_names for e in ("left", "right") for c in ("left", "right")}
+    assert faced == want, f"missing: {sorted(want - faced)[:5]}"
+    pairs = abutment.meetings([cell], cells.names())
+    assert len(pairs) == 4 * (len(cells.names()) - 1) + 3
 
 
 def test_every_keepout_is_cut_on_some_cell():

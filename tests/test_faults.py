@@ -71,8 +71,7 @@ def _liberty(cell, fault, damaged, run_dir, gds_dir):
 
 
 def _abutment(cell, fault, damaged, run_dir, gds_dir):
-    gds = abutment.build(run_dir, [cell], damaged.parent)
-    result, wells = drc.run_drc(gds, run_dir / "drc"), nwb1.check_gds(gds)
+    result, wells = abutment.check(abutment.build(run_dir, [cell], damaged.parent))
     assert not (result.clean and wells.clean), "the abutment layout passed a damaged cell"
     assert _rules_ok(fault, list(result.per_rule) + [v.rule for v in wells.violations]), \
         f"not caught by {fault.rule}:\n{result.summary()}\n{wells.summary()}"

@@ -3,7 +3,8 @@ sampled output equals the Verilog model's for the same vectors; its figures are 
 a shifter's beside the kit's shifter of its kind measured on the same bench, and a cell's
 `below` goals against its reference cell: any figure worse than its goal must be a row of
 UNMET.md.  Each isolation cell clamps: enable on, data input swept 0..rail, the output stays
-below 10 % of its rail."""
+below 10 % of its rail.  The bench lets ngspice choose its step: its figures match those of a
+fixed 2 ps step (how they were first measured) within 1 % or 0.5 ps."""
 import pytest
 
 from coral import cells, report
@@ -14,6 +15,10 @@ from coral.views.liberty import cell_area
 from conftest import ROOT
 
 CELL_CORNERS = [(c.name, k) for c in cells.cells() if c.characterised for k in c.corners]
+# the adaptive step against a fixed 2 ps one: the first characterised cell at its slow corner
+STEP_CHECK = [(cells.characterised()[0], "slow")]
+FIXED_STEP_S = 2e-12
+SAME_PS, SAME_FRAC = 0.5, 0.01
 ISOLATION_CORNERS = [(c.name, k) for c in cells.cells() if c.is_isolation and c.characterised for k in c.corners]
 
 
@@ -56,3 +61,24 @@ def test_isolation_clamps_over_the_whole_input_swing(gds_dir, run_dir, cell, cor
     report.save(cell, corner, clamp, kind="clamp")
     assert clamp["xmax_frac"] < bench.CLAMP_LIMIT, (f"{cell} at {corner}: X reaches {clamp['xmax']:.3f} V "
                                               f"({clamp['xmax_frac']:.1%} of its rail) with the enable on")
+
+
+def _agree(got: float, want: float, floor: float = 0.0) -> bool:
+    return abs(got - want) <= max(SAME_FRAC * abs(want), floor)
+
+
+@pytest.mark.parametrize("cell,corner", STEP_CHECK)
+def test_adaptive_step_figures_match_a_fixed_step(gds_dir, run_dir, cell, corner):
+    """Delays and transitions within 1 % or 0.5 ps, each supply's power within 1 %, static
+    currents the same.  A supply that feeds no device (static current exactly 0 in every
+    state) carries only coupling charge: its average, truly 0, is a few pA of numerical noise
+    either way and is not compared."""
+    extracted = _extracted(gds_dir, run_dir, cell)
+    got = bench.measure(cell, extracted, corner, run_dir / "adaptive")
+    want = bench.measure(cell, extracted, corner, run_dir / "fixed", fixed_step=FIXED_STEP_S)
+    off = [k for k in ("tplh", "tphl", "trise", "tfall") if not _agree(got[k], want[k], SAME_PS * 1e-12)]
+    off += [k for k in want if k.startswith("i_") and got[k] != want[k]]
+    drawn = {k.split("_")[1] for k, v in want.items() if k.startswith("i_") and v != 0}
+    off += [k for k in want if k.startswith(("p_", "e_")) and k.split("_")[1] in drawn
+            and not _agree(got[k], want[k])]
+    assert not off, "\n".join(f"{k}: adaptive {got[k]:.6g}, fixed step {want[k]:.6g}" for k in off)

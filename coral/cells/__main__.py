@@ -8,6 +8,7 @@
     python -m coral.cells --central             the central set (signed off first in CI)
     python -m coral.cells --further             every cell outside it
     python -m coral.cells --corners             the corners of the Liberty libraries
+    python -m coral.cells --make                the table as make variables (build/cells.mk)
     python -m coral.cells [filters] NAME ...    check that each NAME is a known cell the
                                                 filters take, and print it (exit 2 if not)
 """
@@ -34,6 +35,22 @@ def select(kinds=(), characterised=False, corner=None, devices=False, tapless=Fa
     return out
 
 
+def make_variables() -> str:
+    """The cell table as GNU make variables, for the Makefile's file targets: every cell, the
+    cells with devices (extracted), the characterised ones, and per Liberty corner its file
+    and its cells."""
+    from coral.views import liberty
+    lines = [f"CELLS := {' '.join(cells.names())}",
+             f"DEVICE_CELLS := {' '.join(c.name for c in select(devices=True))}",
+             f"CHAR_CELLS := {' '.join(c.name for c in select(characterised=True))}",
+             f"TAPLESS_CELLS := {' '.join(c.name for c in select(tapless=True))}",
+             f"LIB_CORNERS := {' '.join(cells.corners())}"]
+    for k in cells.corners():
+        lines += [f"LIB_{k} := {liberty.library_path(k)}",
+                  f"CELLS_{k} := {' '.join(c.name for c in select(corner=k))}"]
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m coral.cells", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -44,10 +61,14 @@ def main(argv=None) -> int:
     ap.add_argument("--devices", action="store_true")
     ap.add_argument("--tapless", action="store_true")
     ap.add_argument("--corners", action="store_true", help="print the library corners instead")
+    ap.add_argument("--make", action="store_true", help="print the table as make variables instead")
     group = ap.add_mutually_exclusive_group()
     group.add_argument("--central", dest="central", action="store_const", const=True)
     group.add_argument("--further", dest="central", action="store_const", const=False)
     args = ap.parse_args(argv)
+    if args.make:
+        print(make_variables(), end="")
+        return 0
     if args.corners:
         print("\n".join(cells.corners()))
         return 0

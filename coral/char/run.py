@@ -1,6 +1,9 @@
-"""Run the characterisation sweeps: one transient deck per (slew, load) point, one
-operating-point deck per input state; parallel over a pool of workers, each in its own
-run folder (ngspice with one thread, kit .spiceinit beside the deck: coral.sim.ngspice)."""
+"""Run the characterisation sweeps: per arc, one transient deck that runs its (slew, load)
+points in turn in ngspice's control section (two when some slews run on the fixed grid, see
+FIXED_RAMP_STEPS), and one operating-point deck for every input state; parallel over a pool of
+workers, each in its own run folder (ngspice with one thread, kit .spiceinit beside the deck:
+coral.sim.ngspice).  A deck carries its own .control section, so batch mode runs each analysis
+once (a netlist .tran plus an added `run` would simulate everything twice)."""
 import queue
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -25,6 +28,25 @@ SETTLE_TRIES = 3      # a weak output (an isolation cell's series pmos into 50 f
                       # the settle time doubled, up to twice: the 1 % settle check stays as it is
 SETTLED_FRAC = 0.01   # output must be within 1 % of its rail when the next edge starts
 EDGE_AT_NS = 1.0
+
+# How the transient steps.  ngspice picks its step under tight tolerances (a breakpoint at every
+# input corner), and each charge is the simulator's own: a CCCS copies the source's current into
+# a 1 fF capacitor, read at the window ends (.meas integ over adaptive steps was off by twice
+# the compare's limit on the small rail: its trapezoid rule over the backward-Euler steps).
+# Delays, transitions and energies then land within about half the Liberty compare's limits of
+# the committed tables -- except where those tables' own grid (a fixed 2 ps step: TSTEP caps
+# ngspice's step without TMAX; charges by .meas integ) resolved the input ramp with few steps.
+# There that grid's error on the smallest energies (coupling charge on a rail, ~1e-17 C) reaches
+# ~1 %: the backward-Euler step after each input corner, and .meas integ dropping the first
+# sample of a window whose corner time rounds one ulp early (0.2 % at 50 steps a ramp).  Ramps of
+# fewer than FIXED_RAMP_STEPS steps therefore run on that grid, which reproduces those tables
+# exactly; 0 runs everything adaptive (once the tables are made that way).
+FIXED_RAMP_STEPS = 25
+ADAPTIVE_OPTIONS = "reltol=1e-4 trtol=1 chgtol=1e-19"   # chgtol: rail charges are ~1e-17 C
+ADAPTIVE_TMAX_PS = 50  # a weak output's slow tail, read by the settle check to 1e-5 of its rail
+                       # (200 ps steps: 1e-4, enough to flip a borderline point's window)
+Q_CAP_F = 1e-15        # integrator capacitor: 1 V per fC
+TAIL_NS = 0.01         # the run goes this far past the last window, so `find at=end` has a point
 
 
 class CharError(RuntimeError):
@@ -72,58 +94,117 @@ def _held(spec, corner, arc):
     return [f"v{_node(p)} {_node(p)} 0 {v * _pin_volts(spec, corner, p)}" for p, v in arc.side]
 
 
-def point_deck(subckt, spec: Cell, corner, arc, slew_ns, load_pf, settle_ns=SETTLE_NS):
-    """The arc's input rises at EDGE_AT_NS, falls one window later (the other inputs held);
-    measures both edges, the charge drawn from each rail and from the input source in each
-    window."""
-    vin, vout = _pin_volts(spec, corner, arc.pin), _pin_volts(spec, corner, arc.out)
-    a, x = _node(arc.pin), _node(arc.out)
+def _charged(spec):
+    """Sources whose charge is measured: the input, then each power rail's supply."""
+    return ["vin"] + [f"v{r.lower()}" for r in spec.power_pins]
+
+
+def _fixed_step(slew_ns):
+    """Does this slew run on the committed tables' fixed grid (see FIXED_RAMP_STEPS)?"""
+    return _ramp_ns(slew_ns) * 1e3 < FIXED_RAMP_STEPS * TSTEP_PS
+
+
+def _integrators(spec):
+    """A CCCS copies each measured source's current into a 1 fF capacitor held at 0 V in the
+    operating point: its voltage is the charge, integrated with the simulator's own steps."""
+    lines = []
+    for src in _charged(spec):
+        lines += [f"fq_{src} 0 q_{src} {src} 1", f"cq_{src} q_{src} 0 {Q_CAP_F}", f".ic v(q_{src})=0"]
+    return lines
+
+
+def _charge_lines(src, key, t0, t1, fixed):
+    """Measures of the charge `src` passes from t0 to t1 (ns): one .meas integ on the fixed
+    grid; else the integrator's voltage at both ends."""
+    if fixed:
+        return [f"meas tran {key} integ i({src}) from={t0}n to={t1}n"]
+    return [f"meas tran {key}_0 find v(q_{src}) at={t0}n", f"meas tran {key}_1 find v(q_{src}) at={t1}n"]
+
+
+def _timing(slew_ns, settle_ns):
+    """Input corners (rise start, rise end, fall start, fall end), end of the fall window (ns),
+    and the window length."""
     ramp = _ramp_ns(slew_ns)
     window = ramp + settle_ns
-    t_r, t_f = EDGE_AT_NS, EDGE_AT_NS + window
-    stop = t_f + window
+    t_r = EDGE_AT_NS
+    t_f = t_r + window
+    return (t_r, t_r + ramp, t_f, t_f + ramp), t_f + window, window
+
+
+def points_deck(subckt, spec: Cell, corner, arc, points, settle_ns=SETTLE_NS):
+    """One deck for `arc` at each (slew ns, load pF) of `points` in turn (measures suffixed _k,
+    k the point's place), all on the fixed grid or all adaptive: the arc's input rises at
+    EDGE_AT_NS and falls one window later (the other inputs held); measures both edges, the
+    charge drawn from each rail and from the input source in each window, and the output at
+    the end of each window.  Returns the deck and each point's window (ns)."""
+    fixed = _fixed_step(points[0][0])
+    if any(_fixed_step(slew) != fixed for slew, _ in points):
+        raise CharError(f"points {points} mix the fixed grid and adaptive steps: one deck each")
+    vin, vout = _pin_volts(spec, corner, arc.pin), _pin_volts(spec, corner, arc.out)
+    a, x = _node(arc.pin), _node(arc.out)
     out_r, out_f = ("fall", "rise") if arc.inverting else ("rise", "fall")
     lo, hi, mid = SLEW_LOW_PCT / 100 * vout, SLEW_HIGH_PCT / 100 * vout, DELAY_PCT / 100
+    charges = list(zip(_charged(spec), ["q_in"] + [f"q_{r.lower()}" for r in spec.power_pins]))
+
+    def pwl(slew_ns, unit):
+        corners = _timing(slew_ns, settle_ns)[0]
+        return " ".join(["0 0"] + [f"{t}{unit} {level}" for t, level in zip(corners, (0, vin, vin, 0))])
+
     lines = [
-        f"* {spec.name} {corner.name} arc {arc.pin} -> {arc.out} slew {slew_ns} ns load {load_pf} pF",
+        f"* {spec.name} {corner.name} arc {arc.pin} -> {arc.out}, (slew ns, load pF) {points}",
         ngspice.model_lines(corner),
         subckt.text,
         _supplies(spec, corner),
-        f"vin {a} 0 pwl(0 0 {t_r}n 0 {t_r + ramp}n {vin} {t_f}n {vin} {t_f + ramp}n 0)",
+        f"vin {a} 0 pwl({pwl(points[0][0], 'n')})",
         *_held(spec, corner, arc),
         subckt.instance("xdut", _nodes(spec)),
-        f"cload {x} 0 {load_pf}p",
-        f".tran {TSTEP_PS}p {stop}n",
-        f".meas tran d_in_r trig v({a}) val={mid * vin} rise=1 targ v({x}) val={mid * vout} {out_r}=1",
-        f".meas tran d_in_f trig v({a}) val={mid * vin} fall=1 targ v({x}) val={mid * vout} {out_f}=1",
-        f".meas tran t_out_rise trig v({x}) val={lo} rise=1 targ v({x}) val={hi} rise=1",
-        f".meas tran t_out_fall trig v({x}) val={hi} fall=1 targ v({x}) val={lo} fall=1",
-        f".meas tran q_in_r integ i(vin) from={t_r}n to={t_f}n",
-        f".meas tran q_in_f integ i(vin) from={t_f}n to={stop}n",
-        f".meas tran v_out_after_r find v({x}) at={t_f}n",
-        f".meas tran v_out_after_f find v({x}) at={stop - 0.01}n",
+        f"cload {x} 0 {points[0][1]}p",
+        *([] if fixed else _integrators(spec) + [f".option {ADAPTIVE_OPTIONS}"]),
+        ".control",
+        "set num_threads=1",
+        f"save v({a}) v({x}) " + " ".join(f"i({src})" if fixed else f"v(q_{src})" for src, _ in charges),
     ]
-    for rail in spec.power_pins:
-        r = rail.lower()
-        lines += [f".meas tran q_{r}_r integ i(v{r}) from={t_r}n to={t_f}n",
-                  f".meas tran q_{r}_f integ i(v{r}) from={t_f}n to={stop}n"]
-    lines.append(".end\n")
-    return "\n".join(lines), window
+    windows = []
+    for k, (slew, load) in enumerate(points):
+        (t_r, _, t_f, _), stop, window = _timing(slew, settle_ns)
+        windows.append(window)
+        if k and slew != points[k - 1][0]:
+            lines.append(f"alter @vin[pwl] = [ {pwl(slew, 'e-9')} ]")
+        lines += [
+            f"alter cload c={load}p",
+            f"tran {TSTEP_PS}p {stop}n" if fixed else f"tran {TSTEP_PS}p {stop + TAIL_NS}n 0 {ADAPTIVE_TMAX_PS}p",
+            f"meas tran d_in_r_{k} trig v({a}) val={mid * vin} rise=1 targ v({x}) val={mid * vout} {out_r}=1",
+            f"meas tran d_in_f_{k} trig v({a}) val={mid * vin} fall=1 targ v({x}) val={mid * vout} {out_f}=1",
+            f"meas tran t_out_rise_{k} trig v({x}) val={lo} rise=1 targ v({x}) val={hi} rise=1",
+            f"meas tran t_out_fall_{k} trig v({x}) val={hi} fall=1 targ v({x}) val={lo} fall=1",
+            f"meas tran v_out_after_r_{k} find v({x}) at={t_f}n",
+            f"meas tran v_out_after_f_{k} find v({x}) at={stop - 0.01}n",
+        ]
+        for src, q in charges:
+            lines += _charge_lines(src, f"{q}_r_{k}", t_r, t_f, fixed)
+            lines += _charge_lines(src, f"{q}_f_{k}", t_f, stop, fixed)
+    lines += ["quit", ".endc", ".end\n"]
+    return "\n".join(lines), windows
 
 
-def leakage_deck(subckt, spec, corner, state: dict):
+def leakage_deck(subckt, spec, corner, states):
+    """Operating point of each input state in turn (suffix _k, k its place in `states`)."""
+    inputs = [p.name for p in spec.inputs]
     lines = [
-        f"* {spec.name} {corner.name} leakage, {logic.when(state)}",
+        f"* {spec.name} {corner.name} leakage of {len(states)} input states",
         ngspice.model_lines(corner),
         subckt.text,
         _supplies(spec, corner),
-        *[f"v{_node(p)} {_node(p)} 0 {v * _pin_volts(spec, corner, p)}" for p, v in state.items()],
+        *[f"v{_node(p)} {_node(p)} 0 0" for p in inputs],
         subckt.instance("xdut", _nodes(spec)),
-        ".control", "set num_threads=1", "op",
+        ".control", "set num_threads=1",
     ]
-    for rail in spec.power_pins:
-        r = rail.lower()
-        lines += [f"let leak_{r} = -v({r})*i(v{r})*1e12", f"print leak_{r}"]
+    for k, state in enumerate(states):
+        lines += [f"alter v{_node(p)} dc={v * _pin_volts(spec, corner, p)}" for p, v in state.items()]
+        lines.append("op")
+        for rail in spec.power_pins:
+            r = rail.lower()
+            lines += [f"let leak_{r}_{k} = -v({r})*i(v{r})*1e12", f"print leak_{r}_{k}"]
     lines += ["quit", ".endc", ".end\n"]
     return "\n".join(lines)
 
@@ -138,52 +219,80 @@ def simulate_point(subckt, spec, corner, arc, slew_ns, load_pf, run_dir, name="p
     """One transient of `arc` (coral.cells.logic.Arc) at (slew, load): delays/transitions in
     ns, energy per rail and window in pJ (charge drawn x rail voltage, nothing subtracted
     yet), input charge in pC."""
+    return simulate_points(subckt, spec, corner, arc, [(slew_ns, load_pf)], run_dir, name)[0]
+
+
+def simulate_points(subckt, spec, corner, arc, points, run_dir, name="points"):
+    """simulate_point for each (slew, load) of `points`, one ngspice run per settle time: a
+    point whose output has not settled at the end of a window runs again with the settle
+    time doubled (up to SETTLE_TRIES times)."""
+    done, todo, why = {}, list(range(len(points))), {}
     for attempt in range(SETTLE_TRIES):
-        meas, window, unsettled = _point_run(subckt, spec, corner, arc, slew_ns, load_pf, run_dir, name,
-                                             SETTLE_NS * 2 ** attempt)
-        if not unsettled:
+        deck_name = name if attempt == 0 else f"{name}_settle{attempt}"
+        runs = _points_run(subckt, spec, corner, arc, [points[k] for k in todo], run_dir, deck_name,
+                           SETTLE_NS * 2 ** attempt)
+        why = {k: unsettled for k, (point, unsettled) in zip(todo, runs) if unsettled}
+        done.update({k: point for k, (point, unsettled) in zip(todo, runs) if not unsettled})
+        todo = list(why)
+        if not todo:
             break
-    if unsettled:
-        raise CharError(unsettled)
-    volts = rail_volts(spec, corner)
-    rails = spec.power_pins
-    return {
-        "slew": slew_ns, "load": load_pf, "window": window,
-        "cell_rise" if not arc.inverting else "cell_fall": meas["d_in_r"] * 1e9,
-        "cell_fall" if not arc.inverting else "cell_rise": meas["d_in_f"] * 1e9,
-        "rise_transition": meas["t_out_rise"] * 1e9,
-        "fall_transition": meas["t_out_fall"] * 1e9,
-        "q_in_r": -meas["q_in_r"] * 1e12, "q_in_f": meas["q_in_f"] * 1e12,
-        "energy": {r: {"in_rise": -meas[f"q_{r.lower()}_r"] * volts[r] * 1e12,
-                       "in_fall": -meas[f"q_{r.lower()}_f"] * volts[r] * 1e12} for r in rails},
-    }
+    if todo:
+        raise CharError(why[todo[0]])
+    return [done[k] for k in range(len(points))]
 
 
-def _point_run(subckt, spec, corner, arc, slew_ns, load_pf, run_dir, name, settle_ns):
-    """One transient; (measures, window, '' or why the output did not settle in the window)."""
-    deck, window = point_deck(subckt, spec, corner, arc, slew_ns, load_pf, settle_ns)
+def _points_run(subckt, spec, corner, arc, points, run_dir, name, settle_ns):
+    """One deck; per point (the point as simulate_point gives it, '' or why the output did
+    not settle in the window)."""
+    deck, windows = points_deck(subckt, spec, corner, arc, points, settle_ns)
     meas = ngspice.run(deck, run_dir, name)
-    rails = spec.power_pins
-    keys = ["d_in_r", "d_in_f", "t_out_rise", "t_out_fall", "q_in_r", "q_in_f",
-            "v_out_after_r", "v_out_after_f"] + [f"q_{r.lower()}_{e}" for r in rails for e in "rf"]
     where = f"{Path(run_dir) / name}.sp"
-    _need(meas, keys, where)
+    fixed = _fixed_step(points[0][0])
     vout = _pin_volts(spec, corner, arc.out)
+    volts = rail_volts(spec, corner)
     end_r, end_f = (0.0, vout) if arc.inverting else (vout, 0.0)
-    for key, want in (("v_out_after_r", end_r), ("v_out_after_f", end_f)):
-        if abs(meas[key] - want) > SETTLED_FRAC * vout:
-            return meas, window, (f"{where}: output {meas[key]:.3f} V at the end of a window, want {want} V "
-                                  f"within {SETTLED_FRAC:.0%}: window {window:.2f} ns too short or cell broken")
-    return meas, window, ""
+    out = []
+    for k, ((slew, load), window) in enumerate(zip(points, windows)):
+        keys = ["d_in_r", "d_in_f", "t_out_rise", "t_out_fall", "v_out_after_r", "v_out_after_f"]
+        _need(meas, [f"{key}_{k}" for key in keys], where)
+        m = {key: meas[f"{key}_{k}"] for key in keys}
+        m.update({key: _charge(meas, f"{key}_{k}", where, fixed) for key in
+                  ["q_in_r", "q_in_f"] + [f"q_{r.lower()}_{e}" for r in spec.power_pins for e in "rf"]})
+        unsettled = ""
+        for key, want in (("v_out_after_r", end_r), ("v_out_after_f", end_f)):
+            if abs(m[key] - want) > SETTLED_FRAC * vout and not unsettled:
+                unsettled = (f"{where}: slew {slew} ns, load {load} pF: output {m[key]:.3f} V at the end of a "
+                             f"window, want {want} V within {SETTLED_FRAC:.0%}: window {window:.2f} ns too short "
+                             f"or cell broken")
+        out.append(({
+            "slew": slew, "load": load, "window": window,
+            "cell_rise" if not arc.inverting else "cell_fall": m["d_in_r"] * 1e9,
+            "cell_fall" if not arc.inverting else "cell_rise": m["d_in_f"] * 1e9,
+            "rise_transition": m["t_out_rise"] * 1e9,
+            "fall_transition": m["t_out_fall"] * 1e9,
+            "q_in_r": -m["q_in_r"] * 1e12, "q_in_f": m["q_in_f"] * 1e12,
+            "energy": {r: {"in_rise": -m[f"q_{r.lower()}_r"] * volts[r] * 1e12,
+                           "in_fall": -m[f"q_{r.lower()}_f"] * volts[r] * 1e12} for r in spec.power_pins},
+        }, unsettled))
+    return out
 
 
-def simulate_leakage(subckt, spec, corner, state, run_dir):
-    """Static power per power rail in input state `state` ({pin: 0/1}), pW."""
-    name = "leak_" + "".join(str(v) for v in state.values())
-    meas = ngspice.run(leakage_deck(subckt, spec, corner, state), run_dir, name)
-    keys = [f"leak_{r.lower()}" for r in spec.power_pins]
+def _charge(meas, key, where, fixed):
+    """Charge (C) of measure `key`: .meas integ, or the difference of the integrator's ends."""
+    if fixed:
+        _need(meas, [key], where)
+        return meas[key]
+    _need(meas, [f"{key}_0", f"{key}_1"], where)
+    return (meas[f"{key}_1"] - meas[f"{key}_0"]) * Q_CAP_F
+
+
+def simulate_leakage(subckt, spec, corner, states, run_dir):
+    """Static power per power rail (pW) in each input state of `states` ({pin: 0/1} each)."""
+    name = "leakage"
+    meas = ngspice.run(leakage_deck(subckt, spec, corner, states), run_dir, name)
+    keys = [f"leak_{r.lower()}_{k}" for k in range(len(states)) for r in spec.power_pins]
     _need(meas, keys, f"{Path(run_dir) / name}.sp")
-    return {r: meas[f"leak_{r.lower()}"] for r in spec.power_pins}
+    return [{r: meas[f"leak_{r.lower()}_{k}"] for r in spec.power_pins} for k in range(len(states))]
 
 
 def _pool_map(jobs, run_dir, workers, label):
@@ -237,27 +346,30 @@ def characterise(cell, netlist, corner="typ", run_dir="run/char", slews=SLEWS_NS
     arcs = spec.arcs
     input_states = logic.states([p.name for p in spec.inputs])
     grid = [(i, j) for i in range(len(slews)) for j in range(len(loads))]
-    print(f"[char] {label}: {len(arcs)} arc(s) x {len(slews)}x{len(loads)} points + {len(input_states)} "
-          f"leakage runs on {workers} workers, netlist {netlist}", flush=True)
+    # one deck per arc and kind of step (the fixed grid, adaptive), each point in turn
+    decks = [(arc, [ij for ij in grid if _fixed_step(slews[ij[0]]) == fixed])
+             for arc in arcs for fixed in (True, False)]
+    decks = [(arc, ijs) for arc, ijs in decks if ijs]
+    print(f"[char] {label}: {len(arcs)} arc(s) x {len(slews)}x{len(loads)} points in {len(decks)} decks + leakage "
+          f"of {len(input_states)} input states on {workers} workers, netlist {netlist}", flush=True)
 
-    def point_job(arc, i, j):
-        return lambda folder: simulate_point(subckt, spec, crn, arc, slews[i], loads[j], folder,
-                                             f"pt_{arc.pin.lower()}_{i}_{j}")
+    def points_job(arc, ijs):
+        kind = "fixed" if _fixed_step(slews[ijs[0][0]]) else "adaptive"
+        return lambda folder: simulate_points(subckt, spec, crn, arc, [(slews[i], loads[j]) for i, j in ijs],
+                                              folder, f"{arc.pin.lower()}_{kind}")
 
-    def leak_job(state):
-        return lambda folder: simulate_leakage(subckt, spec, crn, state, folder)
-
-    jobs = [leak_job(s) for s in input_states] + [point_job(a, i, j) for a in arcs for i, j in grid]
+    jobs = [lambda folder: simulate_leakage(subckt, spec, crn, input_states, folder)]
+    jobs += [points_job(arc, ijs) for arc, ijs in decks]
     results = _pool_map(jobs, run_dir, workers, label)
-    leakage = {logic.when(s): r for s, r in zip(input_states, results)}
-    points = results[len(input_states):]
+    leakage = {logic.when(s): r for s, r in zip(input_states, results[0])}
+    points = {(arc.pin, ij): p for (arc, ijs), ps in zip(decks, results[1:]) for ij, p in zip(ijs, ps)}
 
     volts = rail_volts(spec, crn)
     char = CellChar(cell=cell, corner=corner, corner_name=crn.name, process=crn.mos,
                     temperature=crn.temp, rails=volts, slews=list(slews), loads=list(loads),
                     netlist=str(netlist), leakage=leakage)
-    for k, arc in enumerate(arcs):
-        pts = {ij: points[k * len(grid) + n] for n, ij in enumerate(grid)}
+    for arc in arcs:
+        pts = {ij: points[(arc.pin, ij)] for ij in grid}
         char.arcs.append(_arc_char(spec, arc, pts, leakage, volts, len(slews), len(loads)))
         n = len(grid)
         vin = volts[spec.pin(arc.pin).supply]

@@ -1,21 +1,26 @@
 """The abutment layout: every coral cell beside every kit stdcell, and beside every coral cell.
 
-One layout per coral cell (or one for several), each checked by one kit DRC run and one NW.b1
-check (tests/test_abutment.py: one layout per cell of the table, so the runs spread over the
-workers):
+One layout holds the cells being signed off (tests/test_abutment.py: one layout per stage of
+CI, so the kit cells are read and checked once for many coral cells), checked by one kit DRC
+run (flat mode: see KIT_DRC_MODE) and one NW.b1 check:
 
-- kit rows: for each coral cell C and each of its orientations (R0, MY) one double-height
-  row of groups  K | C | K , one group per cell K of the kit's sg13g2_stdcell.gds (fill,
-  decap, tie and antenna cells included), K R0 in the lower row and MX in the upper row, on
-  the left and on the right of C; the groups abut each other.
-- a coral row: every ordered pair (a, b) of coral cells that holds C (a or b) in both
-  orientations as  tap | a | b | tap  (the tap ties the tapless cells' wells, as in a block);
-  the other cell of a pair is any of the `partners` (in the tests: every cell of the table).
+- kit rows: for each coral cell C one double-height row  C K1 C' K1 C K2 C' K2 C ...  over
+  every cell K of the kit's sg13g2_stdcell.gds (fill, decap, tie and antenna cells included),
+  C being the cell R0 and C' the cell MY, K R0 in the lower row and MX in the upper row.  Each
+  kit cell thus shows both its edges to both edges of C: in "C K C'" its left and right edge
+  face C's right edge, in "C' K C" both face C's left edge.  (A kit cell placed MY beside C is
+  the mirror image of one of these four meetings: the same DRC result.)  Each kit cell sits
+  between two coral cells, so a row needs half the kit cells of "K C K" groups.
+- a coral row: each meeting of two coral edges once, as  tap a b  groups closed by a tap (the
+  tap ties the tapless cells' wells, as in a block).  A meeting is an unordered pair {a, b}
+  (a before b in the table) with a R0 or MY and b R0 or MY; for a == b three meetings remain,
+  as "a a" both MY is the mirror image of both R0.  One of a, b is a cell being signed off,
+  the other one of them or of the `partners` (in the tests: every cell signed off so far).
 
 Rows abut vertically (VSS rails shared), as OpenROAD stacks double-height rows.  Cells are
 instances (the kit's from the kit GDS, ours from build/gds), in the run folder only.
 
-    python -m coral.signoff.abutment --run-dir D [--cell CELL ...] [--partner CELL ...] [--gds-dir build/gds]
+    python -m coral.signoff.abutment --run-dir D [--cell CELL ...] [--partner CELL ...] [--gds-dir build/gds] [--check]
 """
 import argparse
 import sys
@@ -62,15 +67,38 @@ class _Row:
         self.x += w
 
 
+# The kit deck in flat mode: on the abutment layout (each kit and coral cell in many
+# different neighbourhoods) its deep mode spends most of its time in the LU rules' stepwise
+# growing of every context (measured: 104 s deep, 52 s flat on the same layout, same verdict).
+KIT_DRC_MODE = "flat"
+
+
+def meetings(cells_signed, partners):
+    """The coral-coral meetings of the coral row: ((a, orientation), (b, orientation)) with a
+    before b in `partners` order, at least one of them in `cells_signed`; a pair of one cell
+    with itself once per mirror-distinct meeting."""
+    out = []
+    for i, a in enumerate(partners):
+        for b in partners[i:]:
+            if a not in cells_signed and b not in cells_signed:
+                continue
+            for oa in ORIENTATIONS:
+                for ob in ORIENTATIONS:
+                    if a == b and (oa, ob) == ("MY", "MY"):
+                        continue                      # the mirror image of R0 R0
+                    out.append(((a, oa), (b, ob)))
+    return out
+
+
 def build(run_dir, coral_cells=None, gds_dir: Path = GDS_DIR, kit_cells=None,
           name: str = "abut_all_kit", partners=None) -> Path:
     """Write run_dir/<name>.gds (top cell `name`); coral_cells default to every cell of the
-    table, kit_cells to every kit stdcell.  The pairs row holds every ordered pair of coral
-    cells of which one is in coral_cells and the other in coral_cells or `partners` (default:
-    coral_cells alone).  Returns the path."""
+    table, kit_cells to every kit stdcell.  The coral row holds each meeting of a cell of
+    coral_cells with a cell of coral_cells or `partners` (default: coral_cells alone).
+    Returns the path."""
     coral_cells = list(coral_cells or table.names())
-    partners = list(dict.fromkeys(coral_cells + list(partners or [])))
-    for c in partners:
+    partners = [c for c in table.names() if c in set(coral_cells) | set(partners or [])]
+    for c in list(coral_cells) + list(partners or []):
         table.get(c)                                   # unknown names fail before anything is written
     gds_dir = Path(gds_dir)
     kit_gds = kit.stdcell_gds()
@@ -83,23 +111,21 @@ def build(run_dir, coral_cells=None, gds_dir: Path = GDS_DIR, kit_cells=None,
     row_h = to_dbu(TEMPLATE.height)
     rows = 0
     for c in coral_cells:
-        for o in ORIENTATIONS:
-            row = _Row(top, rows * row_h)
-            for k in theirs:
+        row = _Row(top, rows * row_h)
+        row.coral(ours[c], "R0")
+        for k in theirs:
+            for o in ("MY", "R0"):                     # C K C' then C' K C
                 row.kit_pair(k)
                 row.coral(ours[c], o)
-                row.kit_pair(k)
-            rows += 1
+        rows += 1
     row = _Row(top, rows * row_h)
     tap = ours[table.the_tap().name]
-    pairs = [(a, b) for a in partners for b in partners if a in coral_cells or b in coral_cells]
-    for a, b in pairs:
-        for oa in ORIENTATIONS:
-            for ob in ORIENTATIONS:
-                row.coral(tap, "R0")
-                row.coral(ours[a], oa)
-                row.coral(ours[b], ob)
-                row.coral(tap, "R0")
+    pairs = meetings(coral_cells, partners)
+    for (a, oa), (b, ob) in pairs:
+        row.coral(tap, "R0")
+        row.coral(ours[a], oa)
+        row.coral(ours[b], ob)
+    row.coral(tap, "R0")
     rows += 1
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -107,10 +133,17 @@ def build(run_dir, coral_cells=None, gds_dir: Path = GDS_DIR, kit_cells=None,
     opts = db.SaveLayoutOptions()
     opts.select_cell(top.cell_index())               # only this tree, not the whole kit library
     ly.write(str(path), opts)
-    print(f"[abutment] {path}: {len(coral_cells)} coral cell(s) x {len(ORIENTATIONS)} orientations "
-          f"beside {len(theirs)} kit cells, plus {len(pairs)} coral pairs; {rows} rows, "
+    print(f"[abutment] {path}: {len(coral_cells)} coral cell(s), each beside {len(theirs)} kit cells on both "
+          f"edges, plus {len(pairs)} coral meetings; {rows} rows, "
           f"{top.dbbox().width():.0f} x {top.dbbox().height():.2f} um", flush=True)
     return path
+
+
+def check(gds):
+    """(kit DRC result, NW.b1 result) of an abutment layout."""
+    from coral.signoff import drc, nwb1
+    gds = Path(gds)
+    return drc.run_drc(gds, gds.parent / "drc", mode=KIT_DRC_MODE), nwb1.check_gds(gds)
 
 
 def neighbours(cell: str, left: str, right: str, run_dir, gds_dir: Path = GDS_DIR):
@@ -141,9 +174,16 @@ def main(argv=None) -> int:
     ap.add_argument("--partner", action="append", help="coral cell paired with --cell in the pairs row "
                     "(default: the --cell cells)")
     ap.add_argument("--gds-dir", default=str(GDS_DIR))
+    ap.add_argument("--check", action="store_true", help="also run the kit DRC and our NW.b1 check on it")
     args = ap.parse_args(argv)
-    print(build(args.run_dir, args.cell, Path(args.gds_dir), partners=args.partner))
-    return 0
+    gds = build(args.run_dir, args.cell, Path(args.gds_dir), partners=args.partner)
+    print(gds)
+    if not args.check:
+        return 0
+    result, wells = check(gds)
+    print(result.summary())
+    print(wells.summary())
+    return 0 if result.clean and wells.clean else 1
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 """Kit DRC (run_drc.py --no_density, extra rules on) on one GDS; the verdict comes from the
 result databases (*.lyrdb), never from the exit code alone.
 
-    python -m coral.signoff.drc CELL_OR_GDS [--topcell T] [--context] --run-dir D
+    python -m coral.signoff.drc CELL_OR_GDS [--topcell T] [--context] [--mode flat] --run-dir D
 """
 import argparse
 import subprocess
@@ -69,20 +69,26 @@ def parse_lyrdb(path: Path, per_rule: Counter, first_at: dict) -> None:
 HANG_GUARD_S = 1800   # a run that never ends is a tool fault, reported as such (not a time limit)
 
 
+MODES = ("deep", "flat")     # run_drc.py --run_mode; the kit's default is deep
+
+
 def run_drc(gds, run_dir, topcell: str | None = None, table: list | None = None,
-            threads: int = 1) -> DrcResult:
+            threads: int = 1, mode: str = "deep") -> DrcResult:
     """Run the kit deck on `gds` (top cell `topcell`, default: the file's single top cell)
     in `run_dir` (emptied of old *.lyrdb first) and count the violations per rule.
     One KLayout thread by default: the extra-rules deck in deep mode with 8 threads once
     spun for over 10 minutes on a cell it checks in 25 s with one thread; tests already
-    run one DRC per core."""
+    run one DRC per core.  `mode`: the deck's deep (hierarchical) or flat evaluation; the
+    same rules either way."""
+    if mode not in MODES:
+        raise ValueError(f"DRC mode {mode!r}; run_drc.py takes {', '.join(MODES)}")
     gds, topcell = resolve_gds(gds, topcell)
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     for old in run_dir.glob("*.lyrdb"):
         old.unlink()   # stale results must not be counted (or hide a failed run)
     cmd = [kit.kit_python(), str(drc_script()), f"--path={gds}", f"--topcell={topcell}",
-           f"--run_dir={run_dir}", "--no_density", f"--density_thr={threads}"]
+           f"--run_dir={run_dir}", "--no_density", f"--density_thr={threads}", f"--run_mode={mode}"]
     cmd += [f"--table={t}" for t in (table or [])]
     print(f"drc: {topcell} ({gds.name}) -> {run_dir}", flush=True)
     t0 = time.time()
@@ -112,6 +118,7 @@ def main(argv=None) -> int:
     ap.add_argument("--topcell")
     ap.add_argument("--run-dir", required=True)
     ap.add_argument("--table", action="append", help="one kit rule table only (iteration aid)")
+    ap.add_argument("--mode", choices=MODES, default="deep", help="the deck's evaluation (default: the kit's deep)")
     ap.add_argument("--context", action="store_true",
                     help="check the cell as placed: tap | cell | tap (a tapless cell alone fails LU.a/b)")
     args = ap.parse_args(argv)
@@ -119,7 +126,7 @@ def main(argv=None) -> int:
     if args.context:
         from coral.signoff.arrays import in_context
         target = in_context(args.cell_or_gds, Path(args.run_dir))
-    result = run_drc(target, args.run_dir, args.topcell, args.table)
+    result = run_drc(target, args.run_dir, args.topcell, args.table, mode=args.mode)
     print(result.summary())
     return 0 if result.clean else 1
 

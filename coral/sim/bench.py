@@ -8,10 +8,15 @@ order the ports differently.  Another circuit with the same pins (the kit's Leve
 by coral.sim.kitref) is measured on the bench of a table cell with `subckt=`.
 
 measure(...)      delays and transitions of the data arc, static current of each supply in every
-                  input state, average power and energy per cycle of each supply
+                  input state, average power and energy per cycle of each supply (one ngspice)
 vectors(...)      a fixed pseudo-random input sequence through ngspice -> sampled output bits
+vectors_at(...)   a sequence at several corners of one process section, one ngspice process
+                  (temperature, supplies and input levels changed in its .control section)
+short_sequence()  few vectors with both output edges and both levels held (coral.sim.ranges)
 verilog_vectors() the same sequence through a Verilog model in Icarus -> sampled output bits
 clamp_sweep(...)  an isolation cell, enable asserted, data input swept 0..rail: highest output
+Transients let ngspice choose its step under tight tolerances (coral.sim.ngspice.tran_lines),
+with every input edge and every sample instant a PWL corner, so a breakpoint.
 Bench nodes: each signal pin its name in lower case (input a, output x), each supply its own
 name in lower case, the ground 0.  Corners: a name of coral.sim.ngspice.CORNERS or a Corner.
 """
@@ -19,7 +24,7 @@ import argparse
 import random
 import re
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 from coral import cells, kit
@@ -36,6 +41,7 @@ EDGE_S = 50e-12         # input edge 0-100 %, as from a 1.2 V-domain driver
 SEED = 20261
 N_VECTORS = 32
 SAMPLE_BEFORE_END_S = 0.5e-9
+TMAX_S = PERIOD_S / 10   # ngspice's longest step: ten time points a period where nothing moves
 CLAMP_LIMIT = 0.10      # an isolation cell, enable on: the output stays below this fraction of its rail
 
 
@@ -138,25 +144,6 @@ def _side_sources(c: cells.Cell, corner: Corner, arc) -> str:
 
 
 # --- measurements ----------------------------------------------------------------------------
-def _pulse_deck(cell, netlist, corner, subckt=None):
-    c = entry(cell)
-    arc = c.data_arc
-    a, x = pin_node(c.inp), pin_node(c.out)
-    vin, vout = c.in_rail.lower(), c.out_rail.lower()
-    p, e = PERIOD_S, EDGE_S
-    src = f"V{a} {a} 0 PULSE(0 {{{vin}}} {p / 2} {e} {e} {p / 2 - e} {p})\n" + _side_sources(c, corner, arc)
-    # output rise / fall follow the input's rise / fall (or the reverse through an inverting arc)
-    on_rise, on_fall = ("FALL", "RISE") if arc.inverting else ("RISE", "FALL")
-    # periods 2 and 3 are measured: the first settles a latch from its initial state
-    meas = f""".tran 2p {4 * p}
-.meas tran tplh TRIG v({a}) VAL='{vin}/2' {on_rise}=2 TARG v({x}) VAL='{vout}/2' RISE=2
-.meas tran tphl TRIG v({a}) VAL='{vin}/2' {on_fall}=2 TARG v({x}) VAL='{vout}/2' FALL=2
-.meas tran trise TRIG v({x}) VAL='0.1*{vout}' RISE=2 TARG v({x}) VAL='0.9*{vout}' RISE=2
-.meas tran tfall TRIG v({x}) VAL='0.9*{vout}' FALL=2 TARG v({x}) VAL='0.1*{vout}' FALL=2
-""" + "".join(f".meas tran i{s.lower()} AVG i(V{s.lower()}) FROM={p} TO={3 * p}\n" for s in _supplies(c))
-    return _deck("pulse train", c, netlist, corner, src, meas, subckt)
-
-
 def _supplies(c):
     return [s for s in c.pg_pins if s != c.ground]
 
@@ -166,64 +153,111 @@ def state_key(state: dict) -> str:
     return "_".join(f"{p.lower()}{v}" for p, v in state.items())
 
 
-def _static_deck(cell, netlist, corner, subckt=None):
-    # one .op per input state: a DC sweep would carry a latch's state from point to point
-    c = entry(cell)
+PULSE_PERIODS = 4
+
+
+def _pulse_train(volts: float) -> list[float]:
+    """Time-value pairs of the 100 MHz train: low for half a period, an EDGE_S ramp up, high,
+    an EDGE_S ramp down at each period's end.  Written as a PWL, not a PULSE source: PULSE
+    computes its corners (k periods plus the delay, in floating point) a hair off the round
+    times, and ngspice then failed at one with "Timestep too small" (kit LevelDown, slow)."""
+    p, e, pts = PERIOD_S, EDGE_S, [0.0, 0.0]
+    for k in range(PULSE_PERIODS):
+        pts += [k * p + p / 2, 0.0, k * p + p / 2 + e, volts, (k + 1) * p, volts, (k + 1) * p + e, 0.0]
+    return pts
+
+
+def _measure_sources(c: cells.Cell, corner: Corner) -> str:
+    """The data input the pulse train (its DC value is what an .op sees: the static part
+    alters it), the other inputs DC sources at their levels of the data arc."""
+    a = pin_node(c.inp)
+    return (f"V{a} {a} 0 DC 0 PWL({_pwl_text(_pulse_train(pin_volts(c, corner, c.inp)))})\n"
+            + _side_sources(c, corner, c.data_arc))
+
+
+def _static_lines(c: cells.Cell, corner: Corner) -> list:
+    """One .op per input state (a DC sweep would carry a latch's state from point to point),
+    under ngspice's default tolerances; then the inputs back at the pulse train's levels."""
     ins = [p.name for p in c.inputs]
-    src = "".join(f"V{pin_node(p)} {pin_node(p)} 0 0\n" for p in ins)
-    lines = [".control", "set num_threads=1"]
+    lines = []
     for state in logic.states(ins):
         key = state_key(state)
         lines += [f"alter V{pin_node(p)} dc={v * pin_volts(c, corner, p)}" for p, v in state.items()]
         lines.append("op")
         for s in _supplies(c):
             lines += [f"let s_{key}_{s.lower()} = i(V{s.lower()})", f"print s_{key}_{s.lower()}"]
-    lines.append(".endc\n")
-    return _deck("static", c, netlist, corner, src, "\n" + "\n".join(lines), subckt)
+    held = dict(c.data_arc.side)
+    lines += [f"alter V{pin_node(p)} dc={held.get(p, 0) * pin_volts(c, corner, p)}" for p in ins]
+    return lines
 
 
-def measure(cell, netlist: Path, corner, run_dir: Path, subckt: str | None = None) -> dict:
+def _pulse_lines(c: cells.Cell, corner: Corner, fixed_step: float | None = None) -> list:
+    """The pulse train's transient and its measurements: periods 2 and 3 are measured (the
+    first settles a latch from its initial state).  `fixed_step`: the reference way instead,
+    every step that long under ngspice's default tolerances."""
+    a, x, p = pin_node(c.inp), pin_node(c.out), PERIOD_S
+    half_in, v_out = pin_volts(c, corner, c.inp) / 2, _volts(c, corner)[c.out_rail]
+    # output rise / fall follow the input's rise / fall (or the reverse through an inverting arc)
+    on_rise, on_fall = ("FALL", "RISE") if c.data_arc.inverting else ("RISE", "FALL")
+    tran = ([f"tran {fixed_step:.6g} {PULSE_PERIODS * p:.6g}"] if fixed_step
+            else ngspice.tran_lines(2e-12, PULSE_PERIODS * p, TMAX_S))
+    return tran + [
+        f"meas tran tplh TRIG v({a}) VAL={half_in:.6g} {on_rise}=2 TARG v({x}) VAL={v_out / 2:.6g} RISE=2",
+        f"meas tran tphl TRIG v({a}) VAL={half_in:.6g} {on_fall}=2 TARG v({x}) VAL={v_out / 2:.6g} FALL=2",
+        f"meas tran trise TRIG v({x}) VAL={0.1 * v_out:.6g} RISE=2 TARG v({x}) VAL={0.9 * v_out:.6g} RISE=2",
+        f"meas tran tfall TRIG v({x}) VAL={0.9 * v_out:.6g} FALL=2 TARG v({x}) VAL={0.1 * v_out:.6g} FALL=2",
+    ] + [f"meas tran i{s.lower()} AVG i(V{s.lower()}) FROM={p:.6g} TO={3 * p:.6g}" for s in _supplies(c)]
+
+
+def _measure_deck(cell, netlist, corner, subckt=None, fixed_step=None) -> str:
+    """One ngspice process for both parts of measure(): the static .op points first (with
+    the default tolerances they were always measured with), then the pulse train."""
+    c = entry(cell)
+    control = [".control", "set num_threads=1", *_static_lines(c, corner), *_pulse_lines(c, corner, fixed_step),
+               ".endc", ""]
+    return _deck("static and pulse train", c, netlist, corner, _measure_sources(c, corner),
+                 "\n".join(control), subckt)
+
+
+def measure(cell, netlist: Path, corner, run_dir: Path, subckt: str | None = None,
+            fixed_step: float | None = None) -> dict:
     """Figures of the data arc (coral.cells: the first data input to the output, the other
     inputs held where the output follows it) under a 100 MHz pulse train into 5 fF: delays
     and transitions (s), and per supply (lower-case name s) its average power p_s (W) and
     energy per cycle e_s (J); static current into the cell from each supply in every input
     state, i_<s>_<state> (A; state e.g. a0, a1_iso0).  `subckt`: measure that subcircuit of
-    `netlist` (same pins) on this cell's bench."""
+    `netlist` (same pins) on this cell's bench.  `fixed_step` (s): the transient takes every
+    step that long under ngspice's default tolerances (how the figures were first measured:
+    a reference for the adaptive step, ten times the CPU)."""
     c = entry(cell)
     crn = _corner(corner)
     volts = _volts(c, crn)
-    run_dir = Path(run_dir)
-    with ThreadPoolExecutor(2) as pool:     # one ngspice (one thread) per deck
-        pulse = pool.submit(ngspice.run, _pulse_deck(c, netlist, crn, subckt), run_dir / "pulse", "pulse")
-        static = pool.submit(_run_static, c, _static_deck(c, netlist, crn, subckt), run_dir / "static")
-        m, currents = pulse.result(), static.result()
+    run_dir = Path(run_dir) / "measure"
+    m = ngspice.run(_measure_deck(c, netlist, crn, subckt, fixed_step), run_dir, "measure")
     out = {"corner": crn.name if isinstance(corner, Corner) else corner, "tplh": m["tplh"], "tphl": m["tphl"],
            "trise": m["trise"], "tfall": m["tfall"]}
     for s in _supplies(c):
         power = -m[f"i{s.lower()}"] * volts[s]
         out[f"p_{s.lower()}"] = power
         out[f"e_{s.lower()}"] = power * PERIOD_S
-    out.update(currents)
+    out.update(_static_currents(c, m, run_dir / "measure.log"))
     return out
 
 
-def _run_static(c, deck, run_dir):
-    ngspice.run(deck, run_dir, "static")
-    out = (Path(run_dir) / "static.log").read_text()
+def _static_currents(c, m: dict, log: Path) -> dict:
+    """i_<supply>_<state> from the printed s_<state>_<supply> values of the static part."""
+    out = log.read_text()
     if re.search(r"singular matrix|source stepping failed", out, re.I):
         # a floating node (e.g. an untied body or a cut net): the operating point is not real
-        raise BenchError(f"static run in {run_dir} did not converge cleanly: "
+        raise BenchError(f"the run {log} did not converge cleanly: "
                          + "; ".join(sorted(set(re.findall(r"singular matrix:.*", out)))))
-    vals = {k: float(v) for k, v in re.findall(r"^s_(\w+)\s*=\s*([-+0-9.eE]+)", out, re.M)}
-    want = {f"{state_key(st)}_{s.lower()}" for st in logic.states([p.name for p in c.inputs]) for s in _supplies(c)}
-    if set(vals) != want:
-        raise BenchError(f"static run in {run_dir} printed {sorted(vals)}, want {sorted(want)}; see static.log")
+    states = [state_key(st) for st in logic.states([p.name for p in c.inputs])]
+    want = {f"s_{st}_{s.lower()}" for st in states for s in _supplies(c)}
+    got = {k for k in m if k.startswith("s_")}
+    if got != want:
+        raise BenchError(f"static part of {log} printed {sorted(got)}, want {sorted(want)}")
     # source current is negative when the source delivers it: report current into the cell
-    out = {}
-    for st in logic.states([p.name for p in c.inputs]):
-        for s in _supplies(c):
-            out[f"i_{s.lower()}_{state_key(st)}"] = -vals[f"{state_key(st)}_{s.lower()}"]
-    return out
+    return {f"i_{s.lower()}_{st}": -m[f"s_{st}_{s.lower()}"] for st in states for s in _supplies(c)}
 
 
 # --- vector runs -----------------------------------------------------------------------------
@@ -231,6 +265,12 @@ def vector_sequence(n: int = N_VECTORS, seed: int = SEED) -> list[int]:
     """Fixed pseudo-random values of one input; both levels and both edges always present."""
     rng = random.Random(seed)
     return [0, 1, 0] + [rng.randint(0, 1) for _ in range(n - 3)]
+
+
+def _gray_states(ins: list) -> list[dict]:
+    """Every state of the inputs `ins`, each one input away from the last (a Gray code)."""
+    gray = [k ^ (k >> 1) for k in range(2 ** len(ins))]
+    return [{p: (g >> (len(ins) - 1 - i)) & 1 for i, p in enumerate(ins)} for g in gray]
 
 
 def input_sequence(cell, n: int = N_VECTORS, seed: int = SEED) -> list[dict]:
@@ -241,12 +281,37 @@ def input_sequence(cell, n: int = N_VECTORS, seed: int = SEED) -> list[dict]:
     ins = [p.name for p in c.inputs]
     if len(ins) == 1:
         return [{ins[0]: v} for v in vector_sequence(n, seed)]
-    gray = [k ^ (k >> 1) for k in range(2 ** len(ins))]
-    seq = [{p: (g >> (len(ins) - 1 - i)) & 1 for i, p in enumerate(ins)} for g in gray]
+    seq = _gray_states(ins)
     rng = random.Random(seed)
     while len(seq) < n:
         seq.append({p: rng.randint(0, 1) for p in ins})
     return seq[:n]
+
+
+# a short check of one operating point: a one-period pulse each way (the fastest toggling of
+# vector_sequence) and each level held four periods (its longest run)
+SHORT_PATTERN = (0, 1, 0, 1, 1, 1, 1, 0, 0, 0, 0)
+SHORT_HOLD = 2          # a cell with more inputs: periods each input state is held
+
+
+def short_sequence(cell) -> list[dict]:
+    """Few vectors that still show both output edges and both output levels held: a one-input
+    cell SHORT_PATTERN; a cell with more inputs every input state (Gray order, each held
+    SHORT_HOLD periods), then back to the first.  A function that this leaves without both
+    edges raises BenchError."""
+    c = entry(cell)
+    ins = [p.name for p in c.inputs]
+    if len(ins) == 1:
+        seq = [{ins[0]: v} for v in SHORT_PATTERN]
+    else:
+        walk = _gray_states(ins)
+        seq = [st for st in walk for _ in range(SHORT_HOLD)] + [walk[0]] * SHORT_HOLD
+    out = expected(c, seq)
+    pairs = set(zip(out, out[1:]))
+    if not {(0, 1), (1, 0), (0, 0), (1, 1)} <= pairs:
+        raise BenchError(f"{c.name}: the short sequence gives output {out}: not both edges and both "
+                         "levels held")
+    return seq
 
 
 def _states(c, seq):
@@ -261,33 +326,151 @@ def expected(cell, seq=None) -> list:
     return [c.value(s) for s in _states(c, seq)]
 
 
+def sample_times(n: int) -> list[float]:
+    """The output is sampled SAMPLE_BEFORE_END_S before each vector's period ends."""
+    return [(k + 1) * PERIOD_S - SAMPLE_BEFORE_END_S for k in range(n)]
+
+
+def _pwl(levels: list, volts: float) -> list[float]:
+    """Time-value pairs of one input: an EDGE_S ramp at the start of each period to its level,
+    and a corner on the flat part at each sample time (the waveform is unchanged): a PWL corner
+    is a breakpoint, so ngspice solves a time point exactly at each sample instead of the
+    sample being interpolated between two steps up to TMAX_S apart."""
+    pts, level = [], levels[0]
+    for k, (new, t_sample) in enumerate(zip(levels, sample_times(len(levels)))):
+        t = k * PERIOD_S
+        pts += [t, level * volts, t + EDGE_S, new * volts, t_sample, new * volts]
+        level = new
+    return pts
+
+
+def _pwl_text(pts: list) -> str:
+    return " ".join(f"{v:.6g}" for v in pts)
+
+
+@dataclass(frozen=True)
+class Point:
+    """One operating point of a vector run."""
+    corner: Corner
+    bits: list | None       # output per vector: 0, 1 or 'x' (between 10 % and 90 % of its rail)
+    tplh: float | None      # delay of the first rising output edge from its input edge (s)
+    tphl: float | None      # the same, first falling edge; None where the output does not cross
+    error: str | None = None    # why there are no bits: ngspice gave up on this point
+
+
+# a resistor whose model has TNOM 0 C: 1 mA through it reads 1 V + 1 mV per degree C of the
+# analysis temperature, a probe that the point's temperature is the one the run was asked for
+THERMOMETER = (".model coral_thermometer r (tc1=1e-3 tnom=0)\n"
+               "Rtherm therm 0 1k coral_thermometer\nItherm 0 therm 1m\n")
+
+
+def _point_lines(c, i: int, crn: Corner, states: list, first: bool) -> list:
+    """Control lines of point i: its temperature; unless it is the point the deck was written
+    for, its supplies and input waveforms; the transient; the samples; the first edges; and
+    probes of what the circuit really saw (supplies, input highs, temperature)."""
+    volts, n = _volts(c, crn), len(states)
+    tstop = n * PERIOD_S
+    x, half = pin_node(c.out), volts[c.out_rail] / 2
+    lines = [f"echo coral point {i} {crn.name}", f"option temp={crn.temp:g}"]
+    if not first:
+        lines += [f"alter V{s.lower()} dc={volts[s]}" for s in _supplies(c)]
+        lines += [f"alter @V{pin_node(p.name)}[pwl] = [ "
+                  f"{_pwl_text(_pwl([st[p.name] for st in states], pin_volts(c, crn, p.name)))} ]"
+                  for p in c.inputs]
+    lines += ngspice.tran_lines(5e-12, tstop, TMAX_S)
+    lines += [f"meas tran p{i}_x{k} FIND v({x}) AT={t:.6g}" for k, t in enumerate(sample_times(n))]
+    lines += [f"meas tran p{i}_xrise WHEN v({x})={half:.6g} RISE=1",
+              f"meas tran p{i}_xfall WHEN v({x})={half:.6g} FALL=1"]
+    lines += [f"meas tran p{i}_v{s.lower()} FIND v({s.lower()}) AT={tstop:.6g}" for s in _supplies(c)]
+    lines += [f"meas tran p{i}_in_{pin_node(p.name)} MAX v({pin_node(p.name)})" for p in c.inputs]
+    lines.append(f"meas tran p{i}_therm FIND v(therm) AT={tstop:.6g}")
+    return lines
+
+
+def _first_edge_delay(times: dict, key: str, out: list, rising: bool) -> float | None:
+    """Delay of the first output edge of one direction: its 50 % crossing (measured) minus the
+    50 % point of the input edge that causes it (the start of that vector plus half a ramp)."""
+    if key not in times:
+        return None
+    ks = [k for k in range(1, len(out)) if (out[k - 1], out[k]) == ((0, 1) if rising else (1, 0))]
+    return times[key] - (ks[0] * PERIOD_S + EDGE_S / 2) if ks else None
+
+
+def _probes(c, i: int, crn: Corner, states: list) -> dict:
+    """Probe measurement of point i -> the volts it must read: each supply, each input's
+    highest level, and the thermometer."""
+    volts = _volts(c, crn)
+    want = {f"p{i}_v{s.lower()}": volts[s] for s in _supplies(c)}
+    want.update({f"p{i}_in_{pin_node(p.name)}": max(st[p.name] for st in states) * pin_volts(c, crn, p.name)
+                 for p in c.inputs})
+    want[f"p{i}_therm"] = 1.0 + crn.temp * 1e-3
+    return want
+
+
+def _check_probes(c, i: int, crn: Corner, states: list, m: dict, deck: Path):
+    """The circuit of point i ran at that point's supplies, input levels and temperature (a
+    loop that silently re-ran one point would fail here).  1e-5 V: 0.01 C on the thermometer."""
+    wrong = [f"{k} {m[k]:.6g} V (want {v:.6g})" for k, v in _probes(c, i, crn, states).items()
+             if abs(m[k] - v) > 1e-5]
+    if wrong:
+        raise BenchError(f"{deck}: point {i} ({crn.name}) did not run where it was set: {', '.join(wrong)}")
+
+
+def _point(c, i: int, crn: Corner, states: list, run: ngspice.Outcome, deck: Path) -> Point:
+    """Point i read from the run: its samples as bits and its first edges' delays; a point
+    missing any sample or probe (ngspice gave up on it) comes back with an error instead."""
+    m, n = run.values, len(states)
+    missing = [k for k in [f"p{i}_x{k}" for k in range(n)] + list(_probes(c, i, crn, states)) if k not in m]
+    if missing:
+        return Point(crn, None, None, None, f"no {', '.join(missing[:3])}{' ...' if len(missing) > 3 else ''} "
+                                            f"(ngspice gave up on this point: see {deck.with_suffix('.log')})")
+    _check_probes(c, i, crn, states, m, deck)
+    v_out = _volts(c, crn)[c.out_rail]
+    out = expected(c, states)
+    times = {k: m[f"p{i}_{k}"] for k in ("xrise", "xfall") if f"p{i}_{k}" in m}
+    return Point(crn, [_bit(m[f"p{i}_x{k}"] / v_out) for k in range(n)],
+                 _first_edge_delay(times, "xrise", out, True), _first_edge_delay(times, "xfall", out, False))
+
+
+def vectors_at(cell, netlist: Path, corners: list, run_dir: Path, seq=None, name: str = "vectors") -> list:
+    """Apply `seq` (one input state per 10 ns; default input_sequence) at each corner in turn,
+    all in one ngspice process (the corners share one process section: the deck loads one
+    section of the model libraries); sample the output 0.5 ns before each period ends.
+    Returns a Point per corner.  The deck is written for the first corner; each further one
+    changes the temperature, the supplies and the input levels in the .control section."""
+    c = entry(cell)
+    crns = [_corner(k) for k in corners]
+    if len({k.mos for k in crns}) != 1:
+        raise BenchError(f"one vector run takes one process section; got {sorted({k.mos for k in crns})}")
+    states = _states(c, seq)
+    src = "".join(f"V{pin_node(p.name)} {pin_node(p.name)} 0 PWL("
+                  f"{_pwl_text(_pwl([st[p.name] for st in states], pin_volts(c, crns[0], p.name)))})\n"
+                  for p in c.inputs) + THERMOMETER
+    control = [".control", "set num_threads=1"]
+    for i, crn in enumerate(crns):
+        control += _point_lines(c, i, crn, states, first=i == 0)
+    control += [".endc", ""]
+    where = Path(run_dir) / name
+    run = ngspice.simulate(_deck("vectors", c, netlist, crns[0], src, "\n".join(control)), where, name)
+    points = [_point(c, i, crn, states, run, where / f"{name}.sp") for i, crn in enumerate(crns)]
+    if run.rc != 0 and not any(p.error for p in points):
+        raise ngspice.failure(run, where, name)     # ngspice failed, and not on a point: say so
+    return points
+
+
+def _bit(frac: float):
+    """A sampled output as a logic value: above 90 % of its rail 1, below 10 % 0, else 'x'."""
+    return 1 if frac > 0.9 else 0 if frac < 0.1 else "x"
+
+
 def vectors(cell, netlist: Path, corner, run_dir: Path, seq=None) -> list:
     """Apply `seq` (one input state per 10 ns; default input_sequence), sample the output 0.5 ns
     before each period ends.  Returns 0/1 per vector, or 'x' when it sits between 10 % and 90 %
     of its rail."""
-    cell = entry(cell)
-    c = _corner(corner)
-    states = _states(cell, seq)
-    v_out = _volts(cell, c)[cell.out_rail]
-    src = ""
-    for p in cell.inputs:
-        v_in = pin_volts(cell, c, p.name)
-        pts, level = [], states[0][p.name]
-        for k, st in enumerate(states):
-            t = k * PERIOD_S
-            pts += [f"{t} {level * v_in}", f"{t + EDGE_S} {st[p.name] * v_in}"]
-            level = st[p.name]
-        src += f"V{pin_node(p.name)} {pin_node(p.name)} 0 PWL({' '.join(pts)})\n"
-    x = pin_node(cell.out)
-    meas = f".tran 5p {len(states) * PERIOD_S}\n" + "".join(
-        f".meas tran x{k} FIND v({x}) AT={(k + 1) * PERIOD_S - SAMPLE_BEFORE_END_S}\n"
-        for k in range(len(states)))
-    m = ngspice.run(_deck("vectors", cell, netlist, c, src, meas), Path(run_dir) / "vectors", "vectors")
-    bits = []
-    for k in range(len(states)):
-        v = m[f"x{k}"] / v_out
-        bits.append(1 if v > 0.9 else 0 if v < 0.1 else "x")
-    return bits
+    point, = vectors_at(cell, netlist, [corner], run_dir, seq)
+    if point.error:
+        raise ngspice.SimError(point.error)
+    return point.bits
 
 
 def verilog_vectors(cell, model: Path, run_dir: Path, seq=None) -> list:

@@ -1,6 +1,8 @@
 """A level shifter's Liberty voltage ranges are a claim: at the four corners of its input x
 output range, in the kit's process sections (tt ss ff sf fs) at -40 and 125 C, its vectors
-(coral.sim.bench) follow its function.  The ranges are read from the committed Liberty file.
+(coral.sim.bench.short_sequence: both edges, both levels held) follow its function.  The ranges
+are read from the committed Liberty file.  One ngspice process per process section runs its
+eight points in turn (coral.sim.bench.vectors_at); each point gets its own report line.
 
     python -m coral.sim.ranges CELL NETLIST --run-dir D [--process tt ...] [--temp -40 ...]
 """
@@ -50,18 +52,39 @@ def corners(cell: str, process: str, temp: float, views_dir: Path = REPO / "view
     return out
 
 
+def _line(cell: str, point, ok: bool) -> str:
+    """The report line of one point: its verdict, and for a point that works the first edges'
+    delays (they differ from point to point: the point really moved)."""
+    if not ok:
+        return f"[ranges] {cell} {point.corner.name}: FAIL"
+    delays = ", ".join(f"{k} {v * 1e12:.0f} ps" for k, v in (("tpLH", point.tplh), ("tpHL", point.tphl))
+                       if v is not None)
+    return f"[ranges] {cell} {point.corner.name}: ok" + (f" ({delays})" if delays else "")
+
+
+def check_corners(cell: str, netlist: Path, crns: list, run_dir: Path, name: str = "ranges") -> tuple:
+    """(failures, points): bench.short_sequence at each corner of `crns` (one process section)
+    in one ngspice process; a failure names its corner: 'corner: sampled bits (want ...)'."""
+    seq = bench.short_sequence(cell)
+    want = bench.expected(cell, seq)
+    failed, points = [], bench.vectors_at(cell, netlist, crns, run_dir, seq, name=name)
+    for point in points:
+        ok = point.error is None and point.bits == want
+        print(_line(cell, point, ok), flush=True)
+        if not ok:
+            got = point.error or "".join(map(str, point.bits))
+            failed.append(f"{point.corner.name}: {got} (want {''.join(map(str, want))})")
+    return failed, points
+
+
 def check(cell: str, netlist: Path, run_dir: Path, processes=ngspice.PROCESSES, temps=ngspice.RANGE_TEMPS,
           views_dir: Path = REPO / "views") -> list:
-    """Failures ('corner: sampled bits') over the range corners; [] = functional everywhere."""
-    want = bench.expected(cell)
+    """Failures ('corner: sampled bits') over the range corners; [] = functional everywhere.
+    One ngspice process per process section runs its temperatures x supply corners in turn."""
     failed = []
     for process in processes:
-        for temp in temps:
-            for corner in corners(cell, process, temp, views_dir):
-                bits = bench.vectors(cell, netlist, corner, Path(run_dir) / corner.name)
-                print(f"[ranges] {cell} {corner.name}: {'ok' if bits == want else 'FAIL'}", flush=True)
-                if bits != want:
-                    failed.append(f"{corner.name}: {''.join(map(str, bits))} (want {''.join(map(str, want))})")
+        crns = [k for temp in temps for k in corners(cell, process, temp, views_dir)]
+        failed += check_corners(cell, netlist, crns, Path(run_dir) / process)[0]
     return failed
 
 

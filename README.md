@@ -23,6 +23,12 @@ with `nokit` and fail.
 The PCells also load into KLayout: `klayout -rm scripts/klayout_coral.py` puts the library
 `coral` (DoubleHeightFrame, MosStack, TieRow, GateContact) in the GUI.
 
+`make` redoes only what changed: cells (`build/gds`), extracted netlists (`build/extract`),
+the Liberty files and the pictures are file targets that depend on their sources (the cell
+table as make variables in `build/cells.mk`), so a second `make` with nothing changed takes
+seconds.  A Liberty file depends on what its netlists are made from, not on the netlists'
+dates: a fresh clone does not re-characterise the committed views.
+
 One step on one cell: `make drc CELL=coral_ls_up_xc_x1` (also `lvs`, `nwb1`, `qa`,
 `originality`, `extract`, `sim CORNER=slow`, `ranges`, `clamp`); without `CELL` the step runs
 on every cell of the cell table it applies to (`extract`: cells with devices, `sim`:
@@ -30,7 +36,7 @@ characterised cells, `ranges`: shifters, `clamp`: isolation cells) and fails at 
 failed.  `make lib` (every characterised cell, extracted first),
 `make lef`, `make verilog`, `make library` (the library CDL and the flow's cell table),
 `make pictures`, `make block` (the sign-off block through OpenROAD-flow-scripts), `make unmet`
-(the "Not built yet" part of `UNMET.md`, from the brief: see Unmet).
+(the "Not built yet" part of `UNMET.md`, from the brief: see Unmet), `make bench` (see Cost).
 
 ## Cells
 
@@ -269,14 +275,21 @@ How the sign-off is done, and why:
   databases.  A tapless cell alone breaks the latch-up rules by design, so every cell is
   checked as placed: tap | cell | tap, and every tapless cell in an abutment array (tap, three
   copies R0/MY/R0, tap) with kit rows above and below.
-- **Abutment** (`coral/signoff/abutment.py`): for each cell of the table one layout holds it,
-  R0 and MY, between every one of the kit's 84 stdcells (fill, decap, tie and antenna cells
-  included; R0 below, MX above, on the left and on the right), plus every ordered pair of it
-  with every coral cell signed off so far, in both orientations (tap | a | b | tap); one kit
-  DRC run and our NW.b1 check must find nothing.  One layout per cell (3 rows, 336 kit groups)
-  takes about 2 minutes of DRC on one thread, and the layouts spread over the workers.  Each
-  keep-out cut by one grid step on a copy (faults `keepout_*`) fails it with the rule that
-  sets the keep-out.
+- **Abutment** (`coral/signoff/abutment.py`): one layout per CI stage holds each of its
+  cells between the kit's 84 stdcells (fill, decap, tie and antenna cells included; R0 below,
+  MX above) as a chain `C K1 C' K1 C K2 C' ...` (C' the cell MY), so every kit cell shows both
+  its edges to both edges of the cell; plus every meeting of two coral cell edges (the cell
+  with every coral cell signed off so far, R0 and MY, once per mirror image) as `tap a b`
+  groups.  One kit DRC run and our NW.b1 check must find nothing.  The kit deck runs flat on
+  it: in deep mode it spends most of its time in the latch-up rules' stepwise growing of each
+  of the many neighbourhoods (104 s deep, 52 s flat, same verdict, on one cell's layout).  The
+  five cells of the central set take 130 core-s (26 per cell; one layout per cell used to take
+  100 s each).  Each keep-out cut by one grid step on a copy (faults `keepout_*`, one cell's
+  layout each, about 30 s) fails it with the rule that sets the keep-out.
+  Kit cells are not grouped into look-alikes: two kit cells only give the same result beside a
+  coral cell when they agree within the reach of every rule across the edge, and they seldom
+  do: of the 168 kit cell edges, 146 agree on what crosses the edge, but only 24 to 35 groups
+  remain within 0.2 um of it and 74 to 81 within 0.5 um (NW.b needs 0.62, NW.b1 1.80).
 - **NW.b1**: our own check (`coral/signoff/nwb1.py`): NWells are given their supply by tracing
   ties up through the metals to the labels; two supplies closer than 1.80 um, or a floating
   NWell, fail.
@@ -296,9 +309,19 @@ How the sign-off is done, and why:
   walks every input state in Gray order) gives the same samples as the Verilog model in
   Icarus.  Figures are those of the data arc (an isolation cell: A -> X with ISO = 0): delays,
   static current of each supply in every input state, energy per cycle of each supply.
+  ngspice chooses its own step under tight tolerances (`coral.sim.ngspice.TRAN_TOLERANCES`:
+  reltol 3e-5, chgtol 1e-17, trtol 1), with a waveform corner at every input edge and every
+  sample time; the static points and the pulse train run in one ngspice process.  A test
+  holds the figures to a fixed 2 ps step within 1 % or 0.5 ps.
 - **Voltage ranges** (`coral/sim/ranges.py`, `make ranges`): the Liberty input and output
   ranges are a claim: each shifter, extracted, follows its function at the four corners of
-  its input x output range in the kit's tt, ss, ff, sf and fs models at -40 and 125 C.
+  its input x output range in the kit's tt, ss, ff, sf and fs models at -40 and 125 C, on a
+  short sequence (`0 1 0 1 1 1 1 0 0 0 0`: both edges, each level held four periods).  One
+  ngspice process runs a process section's eight points in turn (temperature, supplies and
+  input levels altered in its `.control` section); each point checks that the supplies, the
+  input levels and a thermometer resistor read what the point claims, and two tests hold the
+  loop to account (each looped point equals the same point run alone; a false range claim
+  planted in a copy of the Liberty fails at exactly its points, by name).
 - **Clamp** (`make clamp`): an isolation cell with ISO = 1 and A swept 0..VDDH (DC) keeps X
   below 10 % of VDDH; the VDDH current with A at VDDH/2 is reported.
 - **Kit references**: the same bench measures the kit's `sg13g2_LevelUp` (extracted by Magic)
@@ -312,7 +335,14 @@ How the sign-off is done, and why:
   5 loads, the other inputs held where the output follows; internal power per rail, leakage
   per input state, level-shifter and isolation-cell attributes); OpenSTA reads it without a
   warning; the committed file must match a fresh characterisation within 1 % or 0.5 ps, and
-  one point of every arc re-simulated within 5 % or 2 ps.
+  one point of every arc re-simulated within 5 % or 2 ps.  One ngspice process runs an arc's
+  points in turn (`alter` of the load and the input ramp); ngspice chooses its step
+  (reltol 1e-4, trtol 1, chgtol 1e-19, TMAX 50 ps) and each rail's charge is the simulator's
+  own (a current-controlled source into a 1 fF capacitor).  The fastest input ramp (0.02 ns)
+  still runs on the fixed 2 ps grid the committed tables were made with: on the smallest
+  energies (a rail's coupling charge, 1e-17 C) that grid is itself about 1 % off (the first
+  step after each input corner), so only the same grid reproduces those entries within 1 %
+  (`coral/char/run.py` FIXED_RAMP_STEPS).
 - **Faults**: CI plants each fault the cell table lists for a cell (registry in
   `coral/signoff/faults.py`: fault -> plant function, catching steps) on a copy and checks
   that the named steps catch it.  Each fault finds its target in the cell's own geometry and
@@ -339,6 +369,14 @@ How the sign-off is done, and why:
   MOS mapping purges the extracted netlist, `simplify` the schematic), whatever the options.
 - Magic names an NWell with no device in it (`w_n48_350#`, the frame's 1.2 V NWell) and gives
   it only capacitors: left floating, ngspice's operating point is singular.
+- ngspice 45 in batch mode (`-b`) runs a netlist's `.tran` / `.dc` by itself; a `.control`
+  section that also says `run` runs it all a second time (twice the CPU, measures printed
+  twice).  `coral.sim.ngspice` adds a `.control` section that only sets one thread.
+- ngspice caps its time step at TSTEP unless TMAX is given (`.tran 2p 20n` never steps more
+  than 2 ps): most of a fixed-step transient goes on flat waveforms.
+- The kit's DRC deck in its default deep mode spends most of its time on a layout of many
+  different neighbourhoods (the abutment layout) in the latch-up rules (LU.a grows every
+  NWell tie by 20 um in 0.1 um steps, each a size and a boolean); flat mode halves it.
 
 ## Packages
 
@@ -362,6 +400,33 @@ knows one supply and one ground (a second supply: `AssertionError: Multiple supp
 one nmos and one pmos row, no ThickGateOx and no `sg13_hv_*` devices (a model name's first
 letter picks the polarity).  So the cells are built by our own KLayout PCells
 (`coral/primitives`) with klayout.db.
+
+## Cost
+
+Every test records its core-seconds (its CPU time and that of every program it ran:
+`tests/conftest.py`, `coral/cost.py`).  `make test` ends with the sum per step, the unit each
+step grows by (a cell, a cell-corner, a shifter, a fault plant) and a projection for the whole
+brief (29 cells, 98 cell-corners at five corners) on two cores: each step's core-seconds per
+unit times the brief's count, over two cores, never less than the longest test.  A projection
+over 60 minutes is a row of UNMET.md.  `make bench` runs the costly steps alone (`nproc`
+workers) and also prints each step's core-seconds per cell and cell-corner.  Nothing here is a
+timed test: the figures are printed, never compared with a limit in a test.
+
+On this machine (8 workers), `make test` on the five cells of the central set:
+
+| step | unit | tests | core-s | per unit | units now -> brief | brief core-s |
+|---|---|---|---|---|---|---|
+| voltage ranges | shifter | 19 | 45 | 15.0 | 3 -> 16 | 240 |
+| faults | fault | 29 | 207 | 7.1 | 29 -> 162 | 1156 |
+| all-kit abutment | cell | 1 | 142 | 28.4 | 5 -> 29 | 824 |
+| Liberty vs a fresh characterisation | cell-corner | 18 | 79 | 9.9 | 8 -> 98 | 969 |
+| vectors and figures | cell-corner | 11 | 27 | 3.3 | 8 -> 98 | 325 |
+| block | fixed | 1 | 116 | 116.3 | 1 -> 1 | 116 |
+| the other tests | cell | 37 | 133 | 26.7 | 5 -> 29 | 773 |
+| the other tests | fixed | 76 | 8 | 8.5 | 1 -> 1 | 8 |
+
+this run: 758 core-s in 192 tests
+projection for the brief (29 cells, 98 cell-corners at 5 corners) on 2 cores: 4411 core-s, 36.8 min (within the 60 min limit; longest test 824 s)
 
 ## Unmet
 
