@@ -13,7 +13,8 @@ make test     # every sign-off step as tests, then the figures and UNMET.md  (= 
 
 `make test` runs in two stages: first the central set (the cell table's `central` cells) with
 the routed block and every test that names no cell; the further cells only once that passed.
-On this machine `.ci/run` on a fresh clone takes 11 minutes with 8 cores, 33 minutes with 2.
+On this machine `.ci/run` on a fresh clone takes 3 minutes with 8 cores, 6.5 minutes with 2
+(`taskset -c 0,1`).
 
 `make` needs the machine's tools on PATH (KLayout 0.30, Magic 8.3, ngspice 45, OpenROAD,
 OpenSTA, Yosys, Icarus), the kit in `$PDK_ROOT/ihp-sg13g2` and `$PYTHON_EXE` (a Python with
@@ -30,7 +31,7 @@ seconds.  A Liberty file depends on what its netlists are made from, not on the 
 dates: a fresh clone does not re-characterise the committed views.
 
 One step on one cell: `make drc CELL=coral_ls_up_xc_x1` (also `lvs`, `nwb1`, `qa`,
-`originality`, `extract`, `sim CORNER=slow`, `ranges`, `clamp`); without `CELL` the step runs
+`originality`, `abutment`, `extract`, `sim CORNER=slow`, `ranges`, `clamp`); without `CELL` the step runs
 on every cell of the cell table it applies to (`extract`: cells with devices, `sim`:
 characterised cells, `ranges`: shifters, `clamp`: isolation cells) and fails at the end if one
 failed.  `make lib` (every characterised cell, extracted first),
@@ -264,6 +265,7 @@ coral/signoff     kit DRC, kit LVS, NW.b1, template QA, Magic extraction, Libert
 coral/sim         ngspice runner (kit .spiceinit, one thread), the cell bench, the kit references, range corners
 flow/             the ORFS include (coral.mk) and its Tcl: taps, VDDH grid, protection, checks, STA
 block/            the sign-off block: an ORFS design config that includes flow/coral.mk, its RTL and SDC
+coral/cost.py     core-seconds per test and step, and the brief's projection on two cores (make test, make bench)
 coral/unmet.py    the "Not built yet" part of UNMET.md from the brief (make unmet); tests/proofs.yaml
                   names the test that proves each use-case row
 tests/            pytest, nproc workers, one run folder per worker (build/run/<worker>);
@@ -283,8 +285,8 @@ How the sign-off is done, and why:
   groups.  One kit DRC run and our NW.b1 check must find nothing.  The kit deck runs flat on
   it: in deep mode it spends most of its time in the latch-up rules' stepwise growing of each
   of the many neighbourhoods (104 s deep, 52 s flat, same verdict, on one cell's layout).  The
-  five cells of the central set take 130 core-s (26 per cell; one layout per cell used to take
-  100 s each).  Each keep-out cut by one grid step on a copy (faults `keepout_*`, one cell's
+  five cells of the central set take about 145 core-s (29 per cell; one layout per cell used
+  to take 100 s each).  Each keep-out cut by one grid step on a copy (faults `keepout_*`, one cell's
   layout each, about 30 s) fails it with the rule that sets the keep-out.
   Kit cells are not grouped into look-alikes: two kit cells only give the same result beside a
   coral cell when they agree within the reach of every rule across the edge, and they seldom
@@ -412,21 +414,39 @@ over 60 minutes is a row of UNMET.md.  `make bench` runs the costly steps alone 
 workers) and also prints each step's core-seconds per cell and cell-corner.  Nothing here is a
 timed test: the figures are printed, never compared with a limit in a test.
 
-On this machine (8 workers), `make test` on the five cells of the central set:
+On this machine (8 workers), `.ci/run` on a fresh clone with the five cells of the central set:
 
 | step | unit | tests | core-s | per unit | units now -> brief | brief core-s |
 |---|---|---|---|---|---|---|
-| voltage ranges | shifter | 19 | 45 | 15.0 | 3 -> 16 | 240 |
-| faults | fault | 29 | 207 | 7.1 | 29 -> 162 | 1156 |
-| all-kit abutment | cell | 1 | 142 | 28.4 | 5 -> 29 | 824 |
-| Liberty vs a fresh characterisation | cell-corner | 18 | 79 | 9.9 | 8 -> 98 | 969 |
-| vectors and figures | cell-corner | 11 | 27 | 3.3 | 8 -> 98 | 325 |
-| block | fixed | 1 | 116 | 116.3 | 1 -> 1 | 116 |
-| the other tests | cell | 37 | 133 | 26.7 | 5 -> 29 | 773 |
-| the other tests | fixed | 76 | 8 | 8.5 | 1 -> 1 | 8 |
+| voltage ranges | shifter | 19 | 41 | 13.7 | 3 -> 16 | 220 |
+| faults | fault | 29 | 215 | 7.4 | 29 -> 162 | 1203 |
+| all-kit abutment | cell | 1 | 145 | 29.1 | 5 -> 29 | 843 |
+| Liberty vs a fresh characterisation | cell-corner | 18 | 76 | 9.5 | 8 -> 98 | 933 |
+| vectors and figures | cell-corner | 11 | 26 | 3.3 | 8 -> 98 | 321 |
+| block | fixed | 1 | 119 | 119.1 | 1 -> 1 | 119 |
+| the other tests | cell | 32 | 138 | 27.7 | 5 -> 29 | 803 |
+| the other tests | fixed | 76 | 7 | 7.5 | 1 -> 1 | 7 |
 
-this run: 758 core-s in 192 tests
-projection for the brief (29 cells, 98 cell-corners at 5 corners) on 2 cores: 4411 core-s, 36.8 min (within the 60 min limit; longest test 824 s)
+this run: 769 core-s in 187 tests
+projection for the brief (29 cells, 98 cell-corners at 5 corners) on 2 cores: 4450 core-s, 37.1 min (within the 60 min limit; longest test 843 s)
+
+The projection lets the abutment step grow with the cells; the coral meetings row of its
+layout grows with their pairs (1,711 meetings for 29 cells, 55 today), so that step will cost
+more than projected.
+
+Before and after (fresh clone, 8 workers; "before" as measured for the issue, sums of test
+durations, the Liberty check on two threads):
+
+| step | before | after | per unit before -> after |
+|---|---|---|---|
+| voltage ranges | 1,442 s | 41 core-s | 480 -> 14 core-s per shifter (40 points) |
+| faults | 565 s | 215 core-s | a keep-out plant 100 -> 30 core-s |
+| all-kit abutment | 490 s | 145 core-s | 100 -> 29 core-s per cell |
+| Liberty vs a fresh characterisation | 257 s x 2 threads | 76 core-s | 64 -> 9.5 core-s per cell-corner |
+| vectors and figures | 155 s | 26 core-s | 19 -> 3.3 core-s per cell-corner |
+| block | 99 s | 119 core-s | |
+| the other tests | 180 s | 145 core-s | |
+| all | 3,191 s (175 tests) | 769 core-s (187 tests) | `.ci/run` on 2 cores: 33 -> 6.5 min |
 
 ## Unmet
 
