@@ -66,7 +66,6 @@ def parse_lyrdb(path: Path, per_rule: Counter, first_at: dict) -> None:
             first_at[name] = values[0].to_s() if values else "?"
 
 
-HANG_GUARD_S = 1800   # a run that never ends is a tool fault, reported as such (not a time limit)
 
 
 MODES = ("deep", "flat")     # run_drc.py --run_mode; the kit's default is deep
@@ -92,13 +91,9 @@ def run_drc(gds, run_dir, topcell: str | None = None, table: list | None = None,
     cmd += [f"--table={t}" for t in (table or [])]
     print(f"drc: {topcell} ({gds.name}) -> {run_dir}", flush=True)
     t0 = time.time()
+    # no time limit here: limits go by count, and CI's own limit catches a hung tool
     with open(run_dir / "run_drc.out", "w") as out:
-        try:
-            proc = subprocess.run(cmd, stdout=out, stderr=subprocess.STDOUT, env=kit.kit_env(), cwd=run_dir,
-                                  timeout=HANG_GUARD_S)
-        except subprocess.TimeoutExpired:
-            raise DrcToolError(f"run_drc.py on {topcell} did not finish in {HANG_GUARD_S} s (hung); "
-                               f"see {run_dir / 'run_drc.out'}") from None
+        proc = subprocess.run(cmd, stdout=out, stderr=subprocess.STDOUT, env=kit.kit_env(), cwd=run_dir)
     result = DrcResult(gds, topcell, run_dir, seconds=time.time() - t0, exit_code=proc.returncode)
     result.lyrdb_files = sorted(run_dir.glob("*.lyrdb"))
     if not result.lyrdb_files:

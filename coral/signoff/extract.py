@@ -62,7 +62,7 @@ def extract(gds: Path, cell: str, run_dir: Path, cdl: Path = None) -> Path:
     script = run_dir / "extract.tcl"
     script.write_text(_SCRIPT.format(gds=gds, cell=cell, run_dir=run_dir, out=raw))
     proc = subprocess.run([kit.tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
-                          cwd=run_dir, env=kit.kit_env(), capture_output=True, text=True, timeout=300)
+                          cwd=run_dir, env=kit.kit_env(), capture_output=True, text=True)
     log = run_dir / "magic.log"
     log.write_text(proc.stdout + proc.stderr)
     if proc.returncode or not raw.is_file():

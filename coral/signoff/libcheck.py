@@ -102,7 +102,7 @@ def sta_problems(lib_path, run_dir=None):
                        "report_checks", "report_power"]
         (tmp / "check.tcl").write_text("\n".join(script) + "\n")
         proc = subprocess.run([sta, "-no_init", "-no_splash", "-exit", "check.tcl"], cwd=tmp,
-                              capture_output=True, text=True, timeout=300)
+                              capture_output=True, text=True)
     out = proc.stdout + proc.stderr
     problems = [m.group(0).strip() for m in _STA_PROBLEM.finditer(out)]
     if proc.returncode != 0:
