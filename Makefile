@@ -13,7 +13,7 @@ CELL    ?=
 CORNER  ?= typ
 
 .PHONY: all setup cells drc lvs nwb1 qa originality abutment extract sim ranges clamp lib lef verilog library views pictures \
-        block unmet bench test clean
+        block unmet bench datasheet test clean
 # a recipe that fails leaves no half-written target behind (make would take it as up to date)
 .DELETE_ON_ERROR:
 
@@ -119,6 +119,11 @@ build/pictures/%.png: build/gds/%.gds coral/views/picture.py
 	@mkdir -p build/pictures
 	$(PY) -m coral.views.picture $< $@
 pictures: $(CELLS:%=build/pictures/%.png) $(TAPLESS_CELLS:%=build/pictures/abutment_%.png)
+
+# the datasheet (docs/datasheet): a page per cell and the converter family's page, measured
+# after extraction; CELL= redoes one cell's page (the family page when all its cells are measured)
+datasheet: cells
+	$(PY) -m coral.views.datasheet --run-dir build/run/datasheet $(if $(CELL),--cell $(CELL))
 
 # --- the sign-off block through OpenROAD-flow-scripts (block/config.mk includes flow/coral.mk)
 block: cells

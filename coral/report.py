@@ -39,6 +39,8 @@ def figures_of(bench_result: dict, area: float, cell: str) -> dict:
             out[f"{k}_uw"] = v * 1e6
         elif k.startswith("e_"):
             out[f"{k}_pj"] = v * 1e12
+        elif k.startswith("v_"):
+            out[f"{k}_v"] = v
     return out
 
 

@@ -13,7 +13,7 @@ if [ ! -x .venv/bin/python ]; then
   echo "[setup] creating .venv with $("$py" --version)"
   "$py" -m venv .venv
 fi
-if ! .venv/bin/python -c 'import klayout.db, gdstk, numpy, pytest, xdist, liberty, jinja2, yaml' 2>/dev/null; then
+if ! .venv/bin/python -c 'import klayout.db, gdstk, numpy, pytest, xdist, liberty, jinja2, yaml, matplotlib' 2>/dev/null; then
   echo "[setup] installing requirements.txt"
   .venv/bin/pip install -q --upgrade pip
   .venv/bin/pip install -q -r requirements.txt

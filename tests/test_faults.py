@@ -3,7 +3,7 @@
 names for it must catch it."""
 import pytest
 
-from coral import cells
+from coral import cells, report
 from coral.signoff import abutment, arrays, drc, extract, faults, libcheck, lvs, nwb1, template_qa
 from coral.sim import bench
 from coral.sim.ngspice import SimError
@@ -77,8 +77,30 @@ def _abutment(cell, fault, damaged, run_dir, gds_dir):
         f"not caught by {fault.rule}:\n{result.summary()}\n{wells.summary()}"
 
 
+def _static_current(cell, fault, damaged, run_dir, gds_dir):
+    """What tests/test_sim.py asks of the static currents at typ fails: the bench refuses the
+    operating point, the output leaves its level, or a `below` goal of the cell table is
+    missed without its row in UNMET.md."""
+    c = cells.get(cell)
+    spice = extract.extract(damaged, cell, run_dir / "ext")
+    try:
+        got = bench.measure(cell, spice, "typ", run_dir / "measure")
+    except (bench.BenchError, SimError):
+        return                                    # the bench refuses it: caught
+    if bench.swing_misses(cell, got, "typ"):
+        return
+    figures = report.figures_of(got, 0.0, cell)
+    misses = []
+    for goal in c.below:
+        ref_spice = extract.extract(gds_dir / f"{goal.reference}.gds", goal.reference,
+                                    run_dir / f"ext_{goal.reference}", cells.get(goal.reference).cdl)
+        ref = report.figures_of(bench.measure(goal.reference, ref_spice, "typ", run_dir / "ref"), 0.0, goal.reference)
+        misses += [m for m in report.below_misses(cell, figures, ref, goal) if not report.listed_unmet(m)]
+    assert misses, f"the static currents of the damaged cell pass: {figures}"
+
+
 CHECKS = {"drc": _drc, "lvs": _lvs, "sim": _sim, "nwb1": _nwb1, "template_qa": _template_qa,
-          "lef": _lef, "liberty": _liberty, "abutment": _abutment}
+          "lef": _lef, "liberty": _liberty, "abutment": _abutment, "static_current": _static_current}
 
 
 def test_every_step_has_a_check_and_every_table_fault_is_known():

@@ -3,13 +3,18 @@ sampled output equals the Verilog model's for the same vectors; its figures are 
 a shifter's beside the kit's shifter of its kind measured on the same bench, and a cell's
 `below` goals against its reference cell: any figure worse than its goal must be a row of
 UNMET.md.  Each isolation cell clamps: enable on, data input swept 0..rail, the output stays
-below 10 % of its rail.  The bench lets ngspice choose its step: its figures match those of a
-fixed 2 ps step (how they were first measured) within 1 % or 0.5 ps."""
+below 10 % of its rail.  In steady state the output sits within 5 % of its rail of its level
+(bench.SWING_LIMIT).  The datasheet states the figures measured here (1 %).  The bench lets
+ngspice choose its step: its figures match those of a fixed 2 ps step (how they were first
+measured) within 1 % or 0.5 ps."""
+import json
+
 import pytest
 
 from coral import cells, report
 from coral.signoff import extract
 from coral.sim import bench, kitref
+from coral.views import datasheet
 from coral.views.liberty import cell_area
 
 from conftest import ROOT
@@ -19,7 +24,25 @@ CELL_CORNERS = [(c.name, k) for c in cells.cells() if c.characterised for k in c
 STEP_CHECK = [(cells.characterised()[0], "slow")]
 FIXED_STEP_S = 2e-12
 SAME_PS, SAME_FRAC = 0.5, 0.01
+# the datasheet's figures against this run: 1 %, or these apart (ps, pA, V)
+DATASHEET_FLOORS = {"_ps": 0.5, "_pa": 0.01, "_v": 1e-4}
 ISOLATION_CORNERS = [(c.name, k) for c in cells.cells() if c.is_isolation and c.characterised for k in c.corners]
+
+
+def datasheet_misses(cell, corner, figures) -> list:
+    """Figures of the datasheet (docs/datasheet/figures.json) that this run does not give:
+    1 % or DATASHEET_FLOORS apart.  A cell the datasheet lacks is a miss."""
+    saved = json.loads((ROOT / "docs" / "datasheet" / datasheet.FIGURES).read_text())["cells"]
+    if corner not in saved.get(cell, {}):
+        return [f"{cell} at {corner} is not in the datasheet"]
+    want = saved[cell][corner]
+    off = []
+    for k, v in figures.items():
+        if isinstance(v, float) and k in want:
+            floor = next((f for suffix, f in DATASHEET_FLOORS.items() if k.endswith(suffix)), 0.0)
+            if abs(v - want[k]) > max(SAME_FRAC * abs(want[k]), floor):
+                off.append(f"{k}: measured {v:.6g}, datasheet {want[k]:.6g}")
+    return off
 
 
 def _extracted(gds_dir, run_dir, cell):
@@ -37,6 +60,10 @@ def test_extracted_cell_matches_verilog_and_reports(gds_dir, run_dir, cell, corn
     figures = report.figures_of(bench.measure(cell, extracted, corner, run_dir / "measure"),
                                 cell_area(cell, gds_dir), cell)
     report.save(cell, corner, figures)
+    swing = bench.swing_misses(cell, {k[:-2]: v for k, v in figures.items() if k.startswith("v_")}, corner)
+    assert not swing, "\n".join(swing)
+    off = datasheet_misses(cell, corner, figures)
+    assert not off, "the datasheet states other figures (make datasheet CELL=...):\n" + "\n".join(off)
     misses = []
     if c.is_shifter:
         # the kit's shifter of the same kind on the same bench

@@ -151,10 +151,11 @@ def test_with_hv_tie_is_read_from_the_layouts(hv_tie):
 
 
 def test_an_unknown_fault_and_a_cell_outside_the_table_stay_rows(spec, hv_tie):
-    f = _spec_fault(spec, "fb_gate_cut")
+    # the brief's fb_gate_cut, renamed and moved onto a cell no table holds
+    f = dict(_spec_fault(spec, "fb_gate_cut"), id="nofault_cut", cells=["coral_nocell_x1"])
     gaps = unmet.fault_gaps(f, cells.cells(), faults.FAULTS, hv_tie)
     assert any("not in the fault registry" in g for g in gaps)
-    assert any("coral_ls_up_fb_x1 is not in the cell table" in g for g in gaps)
+    assert any("coral_nocell_x1 is not in the cell table" in g for g in gaps)
 
 
 # --- corners -----------------------------------------------------------------------------

@@ -30,17 +30,17 @@ MP3 X NB VDDH VDDH sg13_hv_pmos m=1 w=980.00n l=400.00n ng=2
 * devices on VDD, hv wherever VDDH reaches): the diode branch MN31/MN11 pulls N3 only while X is
 * high (the mirror MP11/MP12 then lifts N5); MP42 shuts the mirror once N5 is low; the narrow
 * long keeper MP41 holds N5 high while X is low.  No static path in either state.
+* Sizes by the family's rules (coral/cells/family.py).
 .SUBCKT coral_ls_up_lp_x1 A X VDD VDDH VSS
 *.PININFO A:I X:O VDD:B VDDH:B VSS:B
 * lv input inverter on VDD: A -> N1
 MN1 N1 A VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
 MP1 N1 A VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
-* diode branch: MN11 (gate N1, 1.2 V drive: wide; L 0.55 halves its leakage with X high) in
-* series with MN31 (gate X)
+* diode branch: MN11 (gate N1) in series with MN31 (gate X)
 MN11 N4 N1 VSS VSS sg13_hv_nmos m=1 w=2.00u l=550.00n ng=1
-MN31 N3 X N4 VSS sg13_hv_nmos m=1 w=600.00n l=450.00n ng=1
-* MN12 (gate A, 1.2 V drive) pulls N5 low against the keeper MP41
-MN12 N5 A VSS VSS sg13_hv_nmos m=1 w=1.50u l=450.00n ng=1
+MN31 N3 X N4 VSS sg13_hv_nmos m=1 w=600.00n l=550.00n ng=1
+* MN12 (gate A) pulls N5 low against the keeper MP41
+MN12 N5 A VSS VSS sg13_hv_nmos m=1 w=2.00u l=550.00n ng=1
 * current mirror: diode MP11, mirror MP12; MP42 shuts it off (gate N5)
 MP42 N3 N5 VDDH VDDH sg13_hv_pmos m=1 w=300.00n l=1.00u ng=1
 MP11 N3 N3 VDDH VDDH sg13_hv_pmos m=1 w=490.00n l=400.00n ng=1
@@ -49,7 +49,7 @@ MP12 N5 N3 VDDH VDDH sg13_hv_pmos m=1 w=490.00n l=400.00n ng=1
 MP41 N5 X VDDH VDDH sg13_hv_pmos m=1 w=300.00n l=1.00u ng=1
 * hv output inverter on VDDH: N5 -> X
 MN21 X N5 VSS VSS sg13_hv_nmos m=1 w=500.00n l=500.00n ng=1
-MP21 X N5 VDDH VDDH sg13_hv_pmos m=1 w=980.00n l=400.00n ng=2
+MP21 X N5 VDDH VDDH sg13_hv_pmos m=1 w=700.00n l=500.00n ng=2
 .ENDS
 
 * coral_ls_dn_x1: level shifter down, 3.3 V (VDDH) -> 1.2 V (VDD); X = A.  Hand-written LVS reference.
@@ -81,4 +81,107 @@ MN1 X ISO VSS VSS sg13_hv_nmos m=1 w=500.00n l=450.00n ng=1
 MN2 X AN VSS VSS sg13_hv_nmos m=1 w=500.00n l=450.00n ng=1
 MP1 NM ISO VDDH VDDH sg13_hv_pmos m=1 w=490.00n l=400.00n ng=1
 MP2 X AN NM VDDH sg13_hv_pmos m=1 w=490.00n l=400.00n ng=1
+.ENDS
+
+* coral_ls_up_mirror_x1: current-mirror level shifter up, 1.2 V (VDD) -> 3.3 V (VDDH); X = A.
+* Hand-written LVS reference.  Circuit: the converter report's baseline (deck LC.FIG3), device
+* and net names as the report gives them; its IN is A, its OUT is X (no output inverter: the
+* mirror drives X, as in the deck), VDDL is VDD and GND is VSS.  Re-sized for SG13G2 by the
+* family's rules (coral/cells/family.py): a device shares its size with the device of the same
+* role in the other five up-shifters.  With A high the diode branch MN1/MP1 conducts all the
+* time (tens of uA): the baseline the feedback variants improve on.
+.SUBCKT coral_ls_up_mirror_x1 A X VDD VDDH VSS
+*.PININFO A:I X:O VDD:B VDDH:B VSS:B
+* lv input inverter on VDD: A -> NOTL
+MM1 NOTL A VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
+MM2 NOTL A VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+* diode branch: MN1 (gate A) pulls NET through the diode MP1; two fingers in the layout
+* (0.93 + 1.07 um: the inner one stays in the nmos band under the pmos pSD)
+MN1 NET A VSS VSS sg13_hv_nmos m=1 w=2.00u l=550.00n ng=2
+* output: MN2 (gate NOTL) pulls X low; the mirror MP2 lifts it
+MN2 X NOTL VSS VSS sg13_hv_nmos m=1 w=2.00u l=550.00n ng=1
+MP1 NET NET VDDH VDDH sg13_hv_pmos m=1 w=490.00n l=400.00n ng=1
+MP2 X NET VDDH VDDH sg13_hv_pmos m=1 w=490.00n l=400.00n ng=1
+.ENDS
+
+* coral_ls_up_fb_x1: current-mirror level shifter up with a feedback PMOS, 1.2 V (VDD) -> 3.3 V
+* (VDDH); X = A.  Hand-written LVS reference.  Circuit: the converter report's deck LC.FIG5,
+* device and net names as the report gives them; its N11 is A, its N16 is X (the deck's two-
+* inverter output buffer keeps X = A), VDD1 is VDD, VDD2 is VDDH.  MP31 (gate X) cuts the diode
+* branch once X is high; N15 is then held high only by MP12's leakage against MN12's.
+* Re-sized for SG13G2 by the family's rules (coral/cells/family.py).
+.SUBCKT coral_ls_up_fb_x1 A X VDD VDDH VSS
+*.PININFO A:I X:O VDD:B VDDH:B VSS:B
+* lv input inverter on VDD: A -> N12
+MN2 N12 A VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MP2 N12 A VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
+* diode branch: MN11 (gate A), the feedback MP31 (gate X), the diode MP11
+MN11 N14 A VSS VSS sg13_hv_nmos m=1 w=2.00u l=550.00n ng=1
+MP31 N14 X N13 VDDH sg13_hv_pmos m=1 w=300.00n l=400.00n ng=1
+MP11 N13 N13 VDDH VDDH sg13_hv_pmos m=1 w=490.00n l=400.00n ng=1
+* mirror MP12 against MN12 (gate N12) on N15
+MP12 N15 N13 VDDH VDDH sg13_hv_pmos m=1 w=490.00n l=400.00n ng=1
+MN12 N15 N12 VSS VSS sg13_hv_nmos m=1 w=2.00u l=550.00n ng=1
+* output buffer: N15 -> N17 -> X (MP22's 0.70 um in two fingers: the 3.3 V pmos band holds
+* 0.49 um; total W as the family states it)
+MN21 N17 N15 VSS VSS sg13_hv_nmos m=1 w=500.00n l=500.00n ng=1
+MP21 N17 N15 VDDH VDDH sg13_hv_pmos m=1 w=490.00n l=400.00n ng=1
+MN22 X N17 VSS VSS sg13_hv_nmos m=1 w=500.00n l=500.00n ng=1
+MP22 X N17 VDDH VDDH sg13_hv_pmos m=1 w=700.00n l=500.00n ng=2
+.ENDS
+
+* coral_ls_up_kp_x1: current-mirror level shifter up with feedback, mirror shut-off and keeper,
+* 1.2 V (VDD) -> 3.3 V (VDDH); X = A.  Hand-written LVS reference.  Circuit: the converter
+* report's deck LC.FIG7, device and net names as the report gives them; its input is N1 (the
+* deck's subcircuit header says N0, its devices and its instance use N1), its N6 is X (the
+* two-inverter output buffer keeps X = A), VDD1 is VDD, VDD2 is VDDH.  MP42 (gate N5) shuts
+* the mirror while N5 is low; the keeper MP41 (gate N7) holds N5 high while X is high.
+* Re-sized for SG13G2 by the family's rules (coral/cells/family.py).
+* Fingers as drawn (totals as the family states them): MN11 and MN12 one, MP22 two.
+.SUBCKT coral_ls_up_kp_x1 A X VDD VDDH VSS
+*.PININFO A:I X:O VDD:B VDDH:B VSS:B
+* lv input inverter on VDD: A -> N2
+MN2 N2 A VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MP2 N2 A VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
+* diode branch: MN11 (gate A), the feedback MP31 (gate X), the diode MP11; MP42 shuts it
+MN11 N4 A VSS VSS sg13_hv_nmos m=1 w=2.00u l=550.00n ng=1
+MP31 N4 X N3 VDDH sg13_hv_pmos m=1 w=490.00n l=400.00n ng=1
+MP11 N3 N3 VDDH VDDH sg13_hv_pmos m=1 w=490.00n l=400.00n ng=1
+MP42 N3 N5 VDDH VDDH sg13_hv_pmos m=1 w=300.00n l=1.00u ng=1
+* mirror MP12 and keeper MP41 against MN12 (gate N2) on N5
+MP12 N5 N3 VDDH VDDH sg13_hv_pmos m=1 w=490.00n l=400.00n ng=1
+MP41 N5 N7 VDDH VDDH sg13_hv_pmos m=1 w=350.00n l=1.00u ng=1
+MN12 N5 N2 VSS VSS sg13_hv_nmos m=1 w=2.00u l=550.00n ng=1
+* output buffer: N5 -> N7 -> X
+MN21 N7 N5 VSS VSS sg13_hv_nmos m=1 w=500.00n l=500.00n ng=1
+MP21 N7 N5 VDDH VDDH sg13_hv_pmos m=1 w=490.00n l=400.00n ng=1
+MN22 X N7 VSS VSS sg13_hv_nmos m=1 w=500.00n l=500.00n ng=1
+MP22 X N7 VDDH VDDH sg13_hv_pmos m=1 w=700.00n l=500.00n ng=2
+.ENDS
+
+* coral_ls_up_nfb_x1: current-mirror level shifter up with series NMOS feedback, 1.2 V (VDD) ->
+* 3.3 V (VDDH); X = A.  Hand-written LVS reference.  Circuit: the converter report's deck
+* LC.FIG9, device and net names as the report gives them; its N0 is A, its N8 is X (one output
+* inverter, as in the deck: X = A), VDD1 is VDD, VDD2 is VDDH.  The report's final circuit
+* (LC.FIX, coral_ls_up_lp_x1) is this one without the second input inverter MN2/MP2 and with a
+* narrower keeper.  Re-sized for SG13G2 by the family's rules (coral/cells/family.py).
+.SUBCKT coral_ls_up_nfb_x1 A X VDD VDDH VSS
+*.PININFO A:I X:O VDD:B VDDH:B VSS:B
+* lv input inverters on VDD: A -> N1 -> N2
+MN1 N1 A VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MP1 N1 A VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
+MN2 N2 N1 VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MP2 N2 N1 VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
+* diode branch: MN11 (gate N1) in series with MN31 (gate X); the diode MP11; MP42 shuts it
+MN11 N4 N1 VSS VSS sg13_hv_nmos m=1 w=2.00u l=550.00n ng=1
+MN31 N3 X N4 VSS sg13_hv_nmos m=1 w=600.00n l=550.00n ng=1
+MP11 N3 N3 VDDH VDDH sg13_hv_pmos m=1 w=490.00n l=400.00n ng=1
+MP42 N3 N5 VDDH VDDH sg13_hv_pmos m=1 w=300.00n l=1.00u ng=1
+* mirror MP12 and keeper MP41 (gate X) against MN12 (gate N2) on N5
+MP12 N5 N3 VDDH VDDH sg13_hv_pmos m=1 w=490.00n l=400.00n ng=1
+MP41 N5 X VDDH VDDH sg13_hv_pmos m=1 w=350.00n l=1.00u ng=1
+MN12 N5 N2 VSS VSS sg13_hv_nmos m=1 w=2.00u l=550.00n ng=1
+* hv output inverter on VDDH: N5 -> X
+MN21 X N5 VSS VSS sg13_hv_nmos m=1 w=500.00n l=500.00n ng=1
+MP21 X N5 VDDH VDDH sg13_hv_pmos m=1 w=700.00n l=500.00n ng=2
 .ENDS

@@ -19,7 +19,7 @@ module coral_iso_and_lo_x1 (
   not (ISO_N, ISO);
   and (X, A, ISO_N);
   specify
-    (A => X) = (0.261, 0.167);
+    (A => X) = (0.262, 0.167);
     (ISO => X) = (0.230, 0.073);
   endspecify
 endmodule
@@ -43,6 +43,40 @@ endmodule
 `endcelldefine
 
 `celldefine
+module coral_ls_up_fb_x1 (
+`ifdef USE_POWER_PINS
+    inout VDD,
+    inout VDDH,
+    inout VSS,
+`endif
+    input A,
+    output X
+);
+  buf (X, A);
+  specify
+    (A => X) = (1.139, 0.336);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module coral_ls_up_kp_x1 (
+`ifdef USE_POWER_PINS
+    inout VDD,
+    inout VDDH,
+    inout VSS,
+`endif
+    input A,
+    output X
+);
+  buf (X, A);
+  specify
+    (A => X) = (2.164, 0.586);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module coral_ls_up_lp_x1 (
 `ifdef USE_POWER_PINS
     inout VDD,
@@ -54,7 +88,41 @@ module coral_ls_up_lp_x1 (
 );
   buf (X, A);
   specify
-    (A => X) = (0.397, 0.723);
+    (A => X) = (0.477, 0.751);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module coral_ls_up_mirror_x1 (
+`ifdef USE_POWER_PINS
+    inout VDD,
+    inout VDDH,
+    inout VSS,
+`endif
+    input A,
+    output X
+);
+  buf (X, A);
+  specify
+    (A => X) = (0.340, 0.241);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module coral_ls_up_nfb_x1 (
+`ifdef USE_POWER_PINS
+    inout VDD,
+    inout VDDH,
+    inout VSS,
+`endif
+    input A,
+    output X
+);
+  buf (X, A);
+  specify
+    (A => X) = (0.619, 0.782);
   endspecify
 endmodule
 `endcelldefine

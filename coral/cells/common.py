@@ -15,6 +15,26 @@ LV_N_Y0 = snap(T.psd_rail_half + rule("pSD.j"))
 LV_P_Y0 = snap(T.nw_lv_y0 + rule("NW.c"))
 # an island's NWell tie: one column of Cont across it, Cnt.c (in DigiBnd) on both sides
 ISLAND_TIE_W = snap(rule("Cnt.a") + 2 * rule("Cnt.c.digibnd"))
+# the tie -> the island's first pmos Activ: Act.b; the pmos' pSD (pSD.c before its Activ)
+# Cnt.g1 past the tie's contact, and pSD.d1 from the tie's Activ
+TIE_TO_PMOS = max(rule("Act.b"), rule("pSD.c") + rule("Cnt.g1") - rule("Cnt.c.digibnd"),
+                  rule("pSD.c") + rule("pSD.d1"))
+
+
+def fits(what, top, limit):
+    """`what` reaches up to `top` (um): no higher than `limit`."""
+    if top > limit + 1e-9:
+        raise ValueError(f"{what} reaches {top:.2f} um, above {limit:.2f} um")
+
+
+def mid(a, b):
+    return snap((a + b) / 2)
+
+
+def gate_span(s: MosStack, x0, j):
+    """(x0, x1) of gate j of a stack placed at x0."""
+    g0, g1 = s.gate_x(j)
+    return snap(x0 + g0), snap(x0 + g1)
 
 
 def new_cell(name: str, sites: int, hv_well: bool = True):
@@ -94,6 +114,33 @@ def vss_bus(cell, left, right, joined):
     rect(cell, "Metal1", right[0], right[1], right[2], T.height)
     rect(cell, "Metal1", left[0], bus_y0, joined[2], bus_y1)
     rect(cell, "Metal1", joined[0], bus_y0, joined[2], joined[3])
+
+
+def pmos_island(cell, nwell, stacks):
+    """The 3.3 V NWell `nwell` (x0, y0, x1, y1): its tie at the left (NW.e1.dig inside), then
+    the pmos `stacks` left to right on the pmos band, the first TIE_TO_PMOS after the tie, the
+    others Act.b apart, the last NW.c1.dig inside the NWell; one pSD over them up to the
+    top-rail strip (pSD.b: no gap under 0.31).  Returns the stacks' x, the tie's contact x and
+    the pSD's right edge."""
+    nx0, _, nx1, _ = nwell
+    py0 = T.hv_p_y0
+    pw = max(s.w for s in stacks)
+    fits("pmos", py0 + pw, T.hv_p_y1)
+    tie_x0 = snap(nx0 + rule("NW.e1.dig"))
+    xs = [snap(tie_x0 + ISLAND_TIE_W + TIE_TO_PMOS)]
+    for s in stacks[:-1]:
+        xs.append(snap(xs[-1] + s.length + rule("Act.b")))
+    end = xs[-1] + stacks[-1].length
+    if end > nx1 - rule("NW.c1.dig") + 1e-9:
+        raise ValueError(f"pmos {xs[0]:.2f}..{end:.2f} um does not fit the 3.3 V NWell {nx0:.2f}..{nx1:.2f} um "
+                         "with its tie; widen the cell")
+    rect(cell, "NWell", *nwell)
+    for s, x in zip(stacks, xs):
+        place_stack(cell, s, x, py0)
+    last = stacks[-1]
+    psd_x1 = snap(xs[-1] + max(last.length + rule("pSD.c"), last.gate_x(last.nf - 1)[1] + rule("pSD.i1")))
+    rect(cell, "pSD", xs[0] - rule("pSD.c"), py0 + pw, psd_x1, T.height - T.psd_rail_half)
+    return xs, island_tie(cell, tie_x0, py0, pw), psd_x1
 
 
 def island_tie(cell, x0, y0, length):

@@ -22,7 +22,7 @@ and from the VDDH diffusion up to the frame's Metal3 track.  VDD: only the frame
 """
 import math
 
-from coral.cells.common import (ISLAND_TIE_W, island_tie, VIA_M1_HALF, finish, new_cell,
+from coral.cells.common import (ISLAND_TIE_W, TIE_TO_PMOS, VIA_M1_HALF, finish, island_tie, new_cell,
                                 place_stack as _place_stack, strap as _strap, via1_m1)
 from coral.primitives.contacts import gate_contact
 from coral.primitives.draw import rect, via_stack, pin
@@ -72,12 +72,10 @@ def build(sizes=None):
         raise ValueError(f"pmos w={p['w']} um exceeds the pmos band {T.hv_p_y1 - py0:.2f} um")
     sp = MosStack("hv", "p", p["w"], p["l"], 3)
     bx0, by0, bx1, by1 = hv_nwell_box(w)
-    cnt_c = rule("Cnt.c.digibnd")
     tie_w = ISLAND_TIE_W
     nx0 = bx0
     tie_x0 = snap(nx0 + rule("NW.e1.dig"))
-    # tie -> pmos Activ: Act.b, and pSD (pSD.c before the pmos) Cnt.g1 past the tie's contact
-    gap = max(rule("Act.b"), rule("pSD.c") + rule("Cnt.g1") - cnt_c, rule("pSD.c") + rule("pSD.d1"))
+    gap = TIE_TO_PMOS
     sp_min = snap(tie_x0 + tie_w + gap)
     # slide the stack right (inside the island's slack) until its X drain sits on a Metal2 track
     x_off = sp.diff_center(3)

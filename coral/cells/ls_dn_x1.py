@@ -33,8 +33,8 @@ just above the rail; X on the Metal2 track x=2.88 so a via lands on the pin.
 """
 import math
 
-from coral.cells.common import (ISLAND_TIE_W, island_tie, LV_N_Y0, LV_P_Y0, finish, lv_pmos_fits, new_cell,
-                                place_stack as _place_stack, strap as _strap)
+from coral.cells.common import (ISLAND_TIE_W, LV_N_Y0, LV_P_Y0, TIE_TO_PMOS, finish, island_tie,
+                                lv_pmos_fits, new_cell, place_stack as _place_stack, strap as _strap)
 from coral.primitives.contacts import gate_contact
 from coral.primitives.draw import rect, pin
 from coral.primitives.frame import hv_nwell_box
@@ -84,12 +84,10 @@ def build(sizes=None):
     if py0 + ip["w"] > T.hv_p_y1 + 1e-9:
         raise ValueError(f"MP0 finger w={ip['w']} um exceeds the pmos band {T.hv_p_y1 - py0:.2f} um")
     sp = MosStack("hv", "p", ip["w"], ip["l"], ip["nf"], gate_ext_bot=snap(py0 - bar_y0))
-    cnt_c = rule("Cnt.c.digibnd")
     tie_w = ISLAND_TIE_W
     tie_x0 = snap(bx0 + rule("NW.e1.dig"))
     tie_xc = snap(tie_x0 + tie_w / 2)
-    # tie -> pmos Activ: Act.b, and pSD (pSD.c before the pmos) Cnt.g1 past the tie's contact
-    gap = max(rule("Act.b"), rule("pSD.c") + rule("Cnt.g1") - cnt_c, rule("pSD.c") + rule("pSD.d1"))
+    gap = TIE_TO_PMOS
     # the A contact sits between the tie's VDD line and MP0's first AN diffusion, on the first
     # Metal2 track past the VDD line that is not X's
     a_xc = snap(T.m2_pitch_x * math.ceil((tie_xc + a / 2 + m1b + a_m1) / T.m2_pitch_x - 1e-6))

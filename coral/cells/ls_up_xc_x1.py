@@ -16,8 +16,8 @@ margin devices reaches down into the lower-half channel).
 Three Metal1 channels route the upper half: a VSS bus under the nmos band, N between the
 bands (to P1's gate), NB above the pmos band (to the P2/PO gates).
 """
-from coral.cells.common import (ISLAND_TIE_W, island_tie, LV_N_Y0, LV_P_Y0, VIA_M1_HALF, finish,
-                                lv_inverter, new_cell, place_stack as _place_stack, strap as _strap,
+from coral.cells.common import (LV_N_Y0, LV_P_Y0, VIA_M1_HALF, finish, lv_inverter, new_cell,
+                                place_stack as _place_stack, pmos_island, strap as _strap,
                                 via1_m1 as _via1_m1, vss_bus)
 from coral.primitives.contacts import gate_contact
 from coral.primitives.draw import rect, via_stack, pin
@@ -79,22 +79,7 @@ def build(sizes=None):
     bx0, by0, bx1, by1 = hv_nwell_box(w)
     nx0 = snap(max(bx0, n2_x + n2.length + rule("NW.d1.dig")))
     nx1 = snap(min(bx1, n1_x - rule("NW.d1.dig")))
-    rect(cell, "NWell", nx0, by0, nx1, by1)
-    cnt_c, enc = rule("Cnt.c.digibnd"), rule("NW.c1.dig")
-    tie_w = ISLAND_TIE_W
-    tie_x0 = snap(nx0 + rule("NW.e1.dig"))
-    # tie -> pmos Activ: Act.b, and pSD (pSD.c before the pmos) Cnt.g1 past the tie's contact
-    gap = max(rule("Act.b"), rule("pSD.c") + rule("Cnt.g1") - cnt_c, rule("pSD.c") + rule("pSD.d1"))
-    sp_x = snap(tie_x0 + tie_w + gap)
-    if sp_x + sp.length > nx1 - enc + 1e-9:
-        raise ValueError(f"pmos stack {sp_x:.2f}..{sp_x + sp.length:.2f} um does not fit the 3.3 V NWell "
-                         f"{nx0:.2f}..{nx1:.2f} um with its tie; widen the cell")
-    _place_stack(cell, sp, sp_x, py0)
-    # pSD of the pmos band reaches up to the top-rail strip (pSD.b: no gap under 0.31)
-    psd_x0 = sp_x - rule("pSD.c")
-    psd_x1 = sp_x + max(sp.length + rule("pSD.c"), sp.gate_x(3)[1] + rule("pSD.i1"))
-    rect(cell, "pSD", psd_x0, py0 + pw, psd_x1, T.height - T.psd_rail_half)
-    tie_xc = island_tie(cell, tie_x0, py0, pw)
+    (sp_x,), tie_xc, _ = pmos_island(cell, (nx0, by0, nx1, by1), [sp])
 
     # --- output nmos NO under the left PO finger, gates joined between the bands
     on = sz["out_n"]

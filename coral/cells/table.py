@@ -75,6 +75,7 @@ class Cell:
     faults: tuple = ()              # coral.signoff.faults planted on this cell in CI
     central: bool = False           # one of the mission's central set: signed off first in CI
     below: tuple = ()               # Below goals
+    deck: str = ""                  # the converter report's deck the circuit comes from (coral.reference)
 
     def __post_init__(self):
         problems = []
@@ -112,6 +113,8 @@ class Cell:
                 problems.append(f"below goal {goal!r}: a Below with figures and another cell")
         if self.below and not self.corners:
             problems.append("below goals need a characterised cell")
+        if self.deck and not self.deck.startswith("LC."):
+            problems.append(f"deck {self.deck!r}: a label of the converter report (LC.FIG3, ... LC.FIX)")
         if problems:
             raise ValueError(f"cell table entry {self.name}: " + "; ".join(problems))
 
@@ -231,6 +234,12 @@ class Cell:
         return SUPPLY_RANGES[self.out_rail]
 
 
+# an up-shifter's pins: A on the core supply, X on the 3.3 V one
+UP_PINS = (Pin("A", "input", "VDD"), Pin("X", "output", "VDDH"))
+# the report's family: the static VDDH current below the baseline mirror's, both input states
+FAMILY_GOAL = Below("coral_ls_up_mirror_x1", ("i_vddh_a0", "i_vddh_a1"))
+FAMILY_FAULTS = TEMPLATE_FAULTS + ("contact_removed", "inner_node_cut", "hv_tie_removed")
+
 CELLS = (
     # each edge keep-out is cut (keepout_*) on a cell that sits right at it: the tap's
     # ThickGateOx and island; the shifter's margin devices; pSD, which no cell brings near an
@@ -239,7 +248,7 @@ CELLS = (
          faults=TEMPLATE_FAULTS + ("hv_tie_removed", "keepout_tgo", "keepout_psd", "keepout_nwell"),
          central=True),
     Cell("coral_ls_up_xc_x1", "coral.cells.ls_up_xc_x1", UP,
-         pins=(Pin("A", "input", "VDD"), Pin("X", "output", "VDDH")),
+         pins=UP_PINS,
          function=(("X", "A"),),
          verilog="buf (X, A);",
          corners=("typ", "slow"),
@@ -248,15 +257,15 @@ CELLS = (
                                    "liberty_delay_halved", "keepout_hv_activ"),
          central=True),
     # the reference report's final circuit (LC.FIX); goals: no more static VDDH current nor
-    # VDDH energy per cycle than the cross-coupled shifter's
+    # VDDH energy per cycle than the cross-coupled shifter's, and less static VDDH current
+    # than the family's baseline mirror in both input states
     Cell("coral_ls_up_lp_x1", "coral.cells.ls_up_lp_x1", UP,
-         pins=(Pin("A", "input", "VDD"), Pin("X", "output", "VDDH")),
-         function=(("X", "A"),),
-         verilog="buf (X, A);",
+         pins=UP_PINS, function=(("X", "A"),), verilog="buf (X, A);",
          corners=("typ", "slow"),
          faults=TEMPLATE_FAULTS + ("contact_removed", "inner_node_cut", "hv_tie_removed"),
          central=True,
-         below=(Below("coral_ls_up_xc_x1", ("i_vddh_a0", "i_vddh_a1", "e_vddh")),)),
+         below=(Below("coral_ls_up_xc_x1", ("i_vddh_a0", "i_vddh_a1", "e_vddh")), FAMILY_GOAL),
+         deck="LC.FIX"),
     Cell("coral_ls_dn_x1", "coral.cells.ls_dn_x1", DOWN,
          pins=(Pin("A", "input", "VDDH"), Pin("X", "output", "VDD")),
          function=(("X", "A"),),
@@ -272,6 +281,22 @@ CELLS = (
          corners=("typ", "slow"),
          faults=TEMPLATE_FAULTS + ("contact_removed", "inner_node_cut", "hv_tie_removed", "pins_swapped"),
          central=True),
+    # the converter report's family (mission use case 1), sized by coral/cells/family.py: the
+    # baseline mirror, then the feedback variants, each with the goal of less static VDDH
+    # current than the mirror in both input states
+    Cell("coral_ls_up_mirror_x1", "coral.cells.ls_up_mirror_x1", UP,
+         pins=UP_PINS, function=(("X", "A"),), verilog="buf (X, A);",
+         corners=("typ", "slow"), faults=FAMILY_FAULTS, deck="LC.FIG3"),
+    Cell("coral_ls_up_fb_x1", "coral.cells.ls_up_fb_x1", UP,
+         pins=UP_PINS, function=(("X", "A"),), verilog="buf (X, A);",
+         corners=("typ", "slow"), faults=FAMILY_FAULTS + ("fb_gate_cut",), below=(FAMILY_GOAL,),
+         deck="LC.FIG5"),
+    Cell("coral_ls_up_kp_x1", "coral.cells.ls_up_kp_x1", UP,
+         pins=UP_PINS, function=(("X", "A"),), verilog="buf (X, A);",
+         corners=("typ", "slow"), faults=FAMILY_FAULTS, below=(FAMILY_GOAL,), deck="LC.FIG7"),
+    Cell("coral_ls_up_nfb_x1", "coral.cells.ls_up_nfb_x1", UP,
+         pins=UP_PINS, function=(("X", "A"),), verilog="buf (X, A);",
+         corners=("typ", "slow"), faults=FAMILY_FAULTS, below=(FAMILY_GOAL,), deck="LC.FIG9"),
 )
 
 def _cdl_devices(path: Path, name: str) -> list:

@@ -3,7 +3,8 @@
 - in_context(cell): tap | cell | tap, abutted on the 0.48 site grid.  Every cell but the tap
   is tapless, so its wells are only tied in this context (used by DRC, NW.b1 and LVS).
 - abutment_array(cell): tap | cell R0 | cell MY | cell R0 | tap, with a row of kit
-  stdcells below (flipped MX: VSS on y=0) and above (R0: VSS on y=7.56).
+  stdcells below (flipped MX: VSS on y=0) and above (R0: VSS on y=7.56); a cell wider than
+  two thirds of 2 x LU.a: tap | R0 | MY | tap | MY | R0 | tap.
 The tap is the cell table's tap (coral.cells.the_tap()); tap_partner() is the cell the tap
 itself is checked beside.
 
@@ -17,7 +18,7 @@ from pathlib import Path
 import klayout.db as db
 
 from coral import cells, kit
-from coral.tech import LAYERS, TEMPLATE, to_dbu
+from coral.tech import LAYERS, TEMPLATE, rule, to_dbu
 
 REPO = Path(__file__).resolve().parents[2]
 GDS_DIR = REPO / "build" / "gds"
@@ -180,13 +181,18 @@ def kit_row_cells(ly: db.Layout, width: int):
 
 def abutment_array(cell: str, run_dir=".", tap: str | None = None,
                    gds_dir: Path = GDS_DIR, name: str = "array_abut") -> Path:
-    """tap, cell R0, MY, R0, tap; kit rows abutting below (MX) and above (R0)."""
+    """tap, cell R0, MY, R0, tap; kit rows abutting below (MX) and above (R0).  A cell so wide
+    that three copies would leave their middle beyond LU.a of both taps (which no tap pitch of
+    the flow allows) shows its two meetings between taps of their own: tap, R0, MY, tap, MY,
+    R0, tap."""
     cell, tap = cells.get(cell).name, tap_name(tap)
     ly = _new_layout()
     tap_c = import_cell(ly, Path(gds_dir) / f"{tap}.gds", tap)
     sh_c = import_cell(ly, Path(gds_dir) / f"{cell}.gds", cell)
     top = ly.create_cell(name)
-    width = _place_dh(top, [(tap_c, False), (sh_c, False), (sh_c, True), (sh_c, False), (tap_c, False)])
+    t, r0, my = (tap_c, False), (sh_c, False), (sh_c, True)
+    wide = 3 * sh_c.bbox().width() > 2 * to_dbu(rule("LU.a"))
+    width = _place_dh(top, [t, r0, my, t, my, r0, t] if wide else [t, r0, my, r0, t])
     row = kit_row_cells(ly, width)
     _place_row(top, row, True, 0)                               # below: VSS rail on y=0
     _place_row(top, row, False, to_dbu(TEMPLATE.height))        # above: VSS rail on y=7.56

@@ -21,6 +21,8 @@ A fault that finds no target raises FaultError (it never passes silently).
     hv_tie_removed        every contact of the 3.3 V NWell's ties             lvs; the tap: nwb1
                           (the tap's island floats; a tapless cell's ties
                           are its own devices' wells, which LVS compares)
+    fb_gate_cut           the contacts from the output to the pmos gate it    static_current
+                          feeds back to (LC.FIG5's MP31) removed
     nwell_gap             the 3.3 V NWell extended to 0.33 um above the       nwb1 (NW.b1)
                           1.2 V NWell (the kit deck may miss it)
     vddh_on_rail          the VDDH Metal3 track moved onto the middle rail    template_qa
@@ -36,7 +38,8 @@ Steps: drc (kit DRC, cell in context), lvs (kit LVS in context), sim (extraction
 against the Verilog model), nwb1 (our NW.b1 check in context), template_qa, lef (LEF pin
 check), liberty (compare with the committed library and re-simulate the arc), abutment (kit
 DRC and NW.b1 on the cell beside every kit stdcell and every coral cell:
-coral.signoff.abutment).
+coral.signoff.abutment), static_current (extraction, the static currents at typ against the
+cell's `below` goals and its output levels, as tests/test_sim.py asks).
 """
 import re
 import shutil
@@ -54,7 +57,7 @@ from coral.tech import EDGE_KEEPOUTS, GRID, LAYERS, RULES, TEMPLATE as T, to_dbu
 REPO = Path(__file__).resolve().parents[2]
 GDS_DIR = REPO / "build" / "gds"
 VIEWS_DIR = REPO / "views"
-STEPS = ("drc", "lvs", "sim", "nwb1", "template_qa", "lef", "liberty", "abutment")
+STEPS = ("drc", "lvs", "sim", "nwb1", "template_qa", "lef", "liberty", "abutment", "static_current")
 METALS = ("Metal1", "Metal2", "Metal3")
 SPACING_CUT_GAP = 0.10      # um: well under M1.b (0.18)
 SPACING_CUT_WINDOW = 1.0    # um above the rail in which the pulled shape is looked for
@@ -217,6 +220,33 @@ def contact_removed(cell, gds_dir, out_dir):
     if len(hits) != 1:
         raise FaultError(f"{c.name}: the gate contact at {target.to_dtype(ly.dbu)} is {len(hits)} shapes")
     c.shapes(li).erase(hits[0])
+    return _save(ly, c, gds_dir, out_dir)
+
+
+def fb_gate_cut(cell, gds_dir, out_dir):
+    """The feedback gate node cut: the contacts that join the output's metal to the GatPoly of
+    a pmos gate (the device the output feeds back to, LC.FIG5's MP31) removed, so that gate
+    floats.  Exactly one such poly must exist."""
+    entry = _entry(cell)
+    ly, c = _load(gds_dir, entry.name)
+    conts = db.Region(c.shapes(_layer(ly, "Cont")))
+    activ, psd, nwell = (_region(c, n) for n in ("Activ", "pSD", "NWell"))
+    out_metal = [n.metal["Metal1"] for n in _metal_nets(c) if entry.out in n.names and "Metal1" in n.metal]
+    if len(out_metal) != 1:
+        raise FaultError(f"{c.name}: {len(out_metal)} Metal1 nets carry the output label {entry.out}")
+    targets = []
+    for poly in _region(c, "GatPoly").each():
+        p = db.Region(poly)
+        if (p & activ & psd & nwell).is_empty():
+            continue                                   # no pmos gate on this poly
+        on = conts.interacting(p).interacting(out_metal[0])
+        if not on.is_empty():
+            targets.append(on)
+    if len(targets) != 1:
+        raise FaultError(f"{c.name}: {len(targets)} pmos gate polys are contacted from {entry.out} (want one)")
+    li = _layer(ly, "Cont")
+    for s in [s for s in c.shapes(li).each() if not targets[0].interacting(db.Region(s.bbox())).is_empty()]:
+        c.shapes(li).erase(s)
     return _save(ly, c, gds_dir, out_dir)
 
 
@@ -478,6 +508,8 @@ FAULTS = {f.name: f for f in (
     # compared by LVS (its pmos bodies lose VDDH)
     Fault("hv_tie_removed", hv_tie_removed, "gds", ("lvs",), by_kind={cells.TAP: ("nwb1",)}),
     Fault("nwell_gap", nwell_gap, "gds", ("nwb1",), rule="NW.b1"),
+    # the feedback device's gate floats: the cell's static-current figures fail
+    Fault("fb_gate_cut", fb_gate_cut, "gds", ("static_current",)),
     Fault("vddh_on_rail", vddh_on_rail, "gds", ("template_qa",)),
     Fault("lef_pin_moved", lef_pin_moved, "lef", ("lef",)),
     Fault("liberty_delay_halved", liberty_delay_halved, "liberty", ("liberty",)),

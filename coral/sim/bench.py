@@ -43,6 +43,7 @@ N_VECTORS = 32
 SAMPLE_BEFORE_END_S = 0.5e-9
 TMAX_S = PERIOD_S / 10   # ngspice's longest step: ten time points a period where nothing moves
 CLAMP_LIMIT = 0.10      # an isolation cell, enable on: the output stays below this fraction of its rail
+SWING_LIMIT = 0.05      # in steady state the output sits within this fraction of its rail of its level
 
 
 class BenchError(RuntimeError):
@@ -89,7 +90,7 @@ def cell_subckt(cell: str, netlist: Path) -> tuple[str, list[str]]:
     return sub.text, list(sub.ports)
 
 
-def instance_line(cell, ports: list[str], subckt: str | None = None) -> str:
+def instance_line(cell, ports: list[str], subckt: str | None = None, load: bool = True) -> str:
     """X line connecting the ports of `subckt` (default: the cell's own) by name to the
     bench nets of the cell's pins: signal pins by their lower-case name, supplies by name,
     ground 0."""
@@ -109,11 +110,13 @@ def instance_line(cell, ports: list[str], subckt: str | None = None) -> str:
     missing = set(nets) - {p.upper() for p in ports}
     if missing:
         raise BenchError(f"{subckt or c.name} lacks pins {sorted(missing)} of {c.name}; ports are {ports}")
-    return f"Xdut {' '.join(conn)} {subckt or c.name}\nCload {pin_node(c.out)} 0 {LOAD_F}\n"
+    return f"Xdut {' '.join(conn)} {subckt or c.name}\n" + (f"Cload {pin_node(c.out)} 0 {LOAD_F}\n" if load else "")
 
 
-def _deck(title: str, cell, netlist: Path, corner: Corner, sources: str, analysis: str,
-          subckt: str | None = None) -> str:
+def bench_deck(title: str, cell, netlist: Path, corner: Corner, sources: str, analysis: str,
+               subckt: str | None = None, load: bool = True) -> str:
+    """A deck of the cell (or `subckt`) at `corner`: models, supplies, the cell by pin name,
+    LOAD_F on its output unless load=False, then `sources` and `analysis` (ngspice text)."""
     c = entry(cell)
     name = subckt or c.name
     text, ports = cell_subckt(name, netlist)
@@ -124,7 +127,7 @@ def _deck(title: str, cell, netlist: Path, corner: Corner, sources: str, analysi
             + ngspice.model_lines(corner)
             + ".param " + " ".join(f"{s.lower()}={volts[s]}" for s in supplies) + "\n"
             + body + "\n"
-            + instance_line(c, ports, subckt)
+            + instance_line(c, ports, subckt, load)
             + "".join(f"V{s.lower()} {s.lower()} 0 {{{s.lower()}}}\n" for s in supplies)
             + sources + analysis + ".end\n")
 
@@ -186,6 +189,7 @@ def _static_lines(c: cells.Cell, corner: Corner) -> list:
         lines.append("op")
         for s in _supplies(c):
             lines += [f"let s_{key}_{s.lower()} = i(V{s.lower()})", f"print s_{key}_{s.lower()}"]
+        lines += [f"let o_{key} = v({pin_node(c.out)})", f"print o_{key}"]
     held = dict(c.data_arc.side)
     lines += [f"alter V{pin_node(p)} dc={held.get(p, 0) * pin_volts(c, corner, p)}" for p in ins]
     return lines
@@ -215,7 +219,7 @@ def _measure_deck(cell, netlist, corner, subckt=None, fixed_step=None) -> str:
     c = entry(cell)
     control = [".control", "set num_threads=1", *_static_lines(c, corner), *_pulse_lines(c, corner, fixed_step),
                ".endc", ""]
-    return _deck("static and pulse train", c, netlist, corner, _measure_sources(c, corner),
+    return bench_deck("static and pulse train", c, netlist, corner, _measure_sources(c, corner),
                  "\n".join(control), subckt)
 
 
@@ -241,6 +245,56 @@ def measure(cell, netlist: Path, corner, run_dir: Path, subckt: str | None = Non
         out[f"p_{s.lower()}"] = power
         out[f"e_{s.lower()}"] = power * PERIOD_S
     out.update(_static_currents(c, m, run_dir / "measure.log"))
+    out.update({f"v_{c.out.lower()}_{state_key(st)}": m[f"o_{state_key(st)}"]
+                for st in logic.states([p.name for p in c.inputs])})
+    return out
+
+
+def swing_misses(cell, figures: dict, corner) -> list:
+    """States in which the output's static level (v_<out>_<state> of measure()) is more than
+    SWING_LIMIT of its rail away from the level the function gives, each in words."""
+    c = entry(cell)
+    rail = _volts(c, _corner(corner))[c.out_rail]
+    misses = []
+    for st in logic.states([p.name for p in c.inputs]):
+        want = c.value(st) * rail
+        got = figures[f"v_{c.out.lower()}_{state_key(st)}"]
+        if abs(got - want) > SWING_LIMIT * rail:
+            misses.append(f"{c.name} {state_key(st)}: {c.out} at {got:.4f} V, want {want:.2f} V "
+                          f"within {SWING_LIMIT:.0%} of {rail:.2f} V")
+    return misses
+
+
+def static_at(cell, netlist: Path, corners: list, run_dir: Path, name: str = "static") -> list:
+    """The static part of measure() alone (one .op per input state: each supply's current and
+    the output's level) at each corner of one process section, in one ngspice process (its
+    .control changes temperature and supplies).  Returns per corner a dict of i_<s>_<state>
+    (A) and v_<out>_<state> (V)."""
+    c = entry(cell)
+    crns = [_corner(k) for k in corners]
+    if len({k.mos for k in crns}) != 1:
+        raise BenchError(f"one static run takes one process section; got {sorted({k.mos for k in crns})}")
+    ins = [p.name for p in c.inputs]
+    src = "".join(f"V{pin_node(p)} {pin_node(p)} 0 0\n" for p in ins)
+    control = [".control", "set num_threads=1"]
+    for i, crn in enumerate(crns):
+        control += [f"echo coral point {i} {crn.name}", f"option temp={crn.temp:g}"]
+        control += [f"alter V{s.lower()} dc={_volts(c, crn)[s]}" for s in _supplies(c)]
+        control += [line.replace("let s_", f"let p{i}s_").replace("print s_", f"print p{i}s_")
+                    .replace("let o_", f"let p{i}o_").replace("print o_", f"print p{i}o_")
+                    for line in _static_lines(c, crn) if not line.startswith("alter V") or
+                    any(line.startswith(f"alter V{pin_node(p)} ") for p in ins)]
+    control += [".endc", ""]
+    where = Path(run_dir) / name
+    m = ngspice.run(bench_deck("static points", c, netlist, crns[0], src, "\n".join(control)), where, name)
+    out = []
+    for i, crn in enumerate(crns):
+        point = {"corner": crn.name}
+        for st in logic.states(ins):
+            key = state_key(st)
+            point.update({f"i_{s.lower()}_{key}": -m[f"p{i}s_{key}_{s.lower()}"] for s in _supplies(c)})
+            point[f"v_{c.out.lower()}_{key}"] = m[f"p{i}o_{key}"]
+        out.append(point)
     return out
 
 
@@ -451,11 +505,32 @@ def vectors_at(cell, netlist: Path, corners: list, run_dir: Path, seq=None, name
         control += _point_lines(c, i, crn, states, first=i == 0)
     control += [".endc", ""]
     where = Path(run_dir) / name
-    run = ngspice.simulate(_deck("vectors", c, netlist, crns[0], src, "\n".join(control)), where, name)
+    run = ngspice.simulate(bench_deck("vectors", c, netlist, crns[0], src, "\n".join(control)), where, name)
     points = [_point(c, i, crn, states, run, where / f"{name}.sp") for i, crn in enumerate(crns)]
     if run.rc != 0 and not any(p.error for p in points):
         raise ngspice.failure(run, where, name)     # ngspice failed, and not on a point: say so
     return points
+
+
+def waveforms(cell, netlist: Path, corner, seq: list, run_dir: Path) -> dict:
+    """Every input and the output of the cell over `seq` (one input state per period, as
+    vectors()) at one corner: {"time": [s], "a": [V], ..., "x": [V]}."""
+    c = entry(cell)
+    crn = _corner(corner)
+    states = _states(c, seq)
+    src = "".join(f"V{pin_node(p.name)} {pin_node(p.name)} 0 PWL("
+                  f"{_pwl_text(_pwl([st[p.name] for st in states], pin_volts(c, crn, p.name)))})\n"
+                  for p in c.inputs)
+    nodes = [pin_node(p.name) for p in c.inputs] + [pin_node(c.out)]
+    where = Path(run_dir).resolve()
+    data = where / "waves.txt"
+    control = [".control", "set num_threads=1", *ngspice.tran_lines(5e-12, len(states) * PERIOD_S, TMAX_S / 10),
+               "set wr_singlescale", f"wrdata {data} " + " ".join(f"v({n})" for n in nodes), ".endc", ""]
+    ngspice.run(bench_deck("waveforms", c, netlist, crn, src, "\n".join(control)), where, "waves")
+    rows = [[float(v) for v in line.split()] for line in data.read_text().splitlines() if line.strip()]
+    out = {"time": [r[0] for r in rows]}
+    out.update({n: [r[k + 1] for r in rows] for k, n in enumerate(nodes)})
+    return out
 
 
 def _bit(frac: float):
@@ -536,7 +611,7 @@ def clamp_sweep(cell, netlist: Path, corner, run_dir: Path, points: int = 34) ->
     analysis = (f".dc V{a} 0 {v_in} {step:.6g}\n"
                 f".meas dc xmax MAX v({x})\n"
                 + "".join(f".meas dc ihalf_{s.lower()} FIND i(V{s.lower()}) AT={v_in / 2:.6g}\n" for s in sup))
-    m = ngspice.run(_deck("clamp sweep", c, netlist, crn, src, analysis), Path(run_dir) / "clamp", "clamp")
+    m = ngspice.run(bench_deck("clamp sweep", c, netlist, crn, src, analysis), Path(run_dir) / "clamp", "clamp")
     out = {"xmax": m["xmax"], "xmax_frac": m["xmax"] / v_out, "enable_level": active[0]}
     out.update({f"i_{s.lower()}_half": -m[f"ihalf_{s.lower()}"] for s in sup})
     return out
@@ -548,6 +623,7 @@ def table(r: dict) -> str:
              f"  tpLH / tpHL       {r['tplh'] * 1e12:8.1f} / {r['tphl'] * 1e12:8.1f} ps",
              f"  trise / tfall     {r['trise'] * 1e12:8.1f} / {r['tfall'] * 1e12:8.1f} ps"]
     lines += [f"  I {k[2:]:<16s}{r[k] * 1e12:8.2f} pA" for k in sorted(r) if k.startswith("i_")]
+    lines += [f"  V {k[2:]:<16s}{r[k]:8.4f} V" for k in sorted(r) if k.startswith("v_")]
     lines += [f"  P / E({k[2:].upper()})      {r[k] * 1e6:8.3f} uW / {r['e_' + k[2:]] * 1e12:.4f} pJ per cycle"
               for k in sorted(r) if k.startswith("p_")]
     return "\n".join(lines)

@@ -36,7 +36,8 @@ on every cell of the cell table it applies to (`extract`: cells with devices, `s
 characterised cells, `ranges`: shifters, `clamp`: isolation cells) and fails at the end if one
 failed.  `make lib` (every characterised cell, extracted first),
 `make lef`, `make verilog`, `make library` (the library CDL and the flow's cell table),
-`make pictures`, `make block` (the sign-off block through OpenROAD-flow-scripts), `make unmet`
+`make pictures`, `make datasheet` (docs/datasheet, measured after extraction; `CELL=` one
+page), `make block` (the sign-off block through OpenROAD-flow-scripts), `make unmet`
 (the "Not built yet" part of `UNMET.md`, from the brief: see Unmet), `make bench` (see Cost).
 
 ## Cells
@@ -46,10 +47,25 @@ The mission's central set, signed off first in CI (cell table `central`):
 | cell | what | size | views |
 |---|---|---|---|
 | `coral_ls_up_xc_x1` | cross-coupled up-shifter A (1.2 V) -> X (3.3 V), tapless | 20 sites, 9.60 x 7.56 um = 72.6 um2 | GDS, LEF, Liberty typ/slow, Verilog, CDL |
-| `coral_ls_up_lp_x1` | low-power current-mirror up-shifter (the reference report's final circuit) A (1.2 V) -> X (3.3 V), tapless | 24 sites, 11.52 x 7.56 um = 87.1 um2 | GDS, LEF, Liberty typ/slow, Verilog, CDL |
+| `coral_ls_up_lp_x1` | low-power current-mirror up-shifter (the reference report's final circuit) A (1.2 V) -> X (3.3 V), tapless | 25 sites, 12.00 x 7.56 um = 90.7 um2 | GDS, LEF, Liberty typ/slow, Verilog, CDL |
 | `coral_ls_dn_x1` | down-shifter A (3.3 V) -> X (1.2 V), tapless | 17 sites, 8.16 x 7.56 um = 61.7 um2 | GDS, LEF, Liberty typ/slow, Verilog, CDL |
 | `coral_iso_and_lo_x1` | isolation on the always-on 3.3 V side: X = A & !ISO, all on VDDH, tapless | 17 sites, 8.16 x 7.56 um = 61.7 um2 | GDS, LEF, Liberty typ/slow (isolation cell), Verilog, CDL |
 | `coral_tap_dh` | double-height tap: ptap under both VSS rails, ntap under VDD, 3.3 V NWell tie to VDDH | 11 sites, 5.28 x 7.56 um = 39.9 um2 | GDS, LEF, Liberty (physical), Verilog, CDL |
+
+The converter report's family (mission use case 1), every step of the sign-off as the central
+set, signed off in CI's second stage:
+
+| cell | what (the report's deck) | size | views |
+|---|---|---|---|
+| `coral_ls_up_mirror_x1` | the baseline: diode-PMOS current mirror, complementary NMOS inputs (`LC.FIG3`) | 15 sites, 7.20 x 7.56 um = 54.4 um2 | GDS, LEF, Liberty typ/slow, Verilog, CDL |
+| `coral_ls_up_fb_x1` | the mirror branch cut by a series PMOS fed back from the output (`LC.FIG5`) | 23 sites, 11.04 x 7.56 um = 83.5 um2 | as above |
+| `coral_ls_up_kp_x1` | plus a mirror shut-off PMOS and an output keeper PMOS (`LC.FIG7`) | 29 sites, 13.92 x 7.56 um = 105.2 um2 | as above |
+| `coral_ls_up_nfb_x1` | series NMOS feedback in the diode branch (`LC.FIG9`) | 25 sites, 12.00 x 7.56 um = 90.7 um2 | as above |
+
+The datasheet, [`docs/datasheet`](docs/datasheet/README.md), has a page per cell (layout,
+circuit, pins, a waveform, figures per corner, static current over the kit's process
+sections) and the family's page ([`family.md`](docs/datasheet/family.md)), made by `make
+datasheet`; the tests compare its figures with their own runs.
 
 Every cell is drawn to the template's edge keep-outs (below), so any kit stdcell may stand
 beside it in either half.
@@ -70,14 +86,46 @@ report gives them (its N0 is A, its output N8 is X): input inverter MN1/MP1 (lv,
 the diode branch MP11 (diode) - MN31 (gate X) - MN11 (gate N1) pulls N3 only while X is
 still high; the mirror MP12 then lifts N5 and the output inverter MN21/MP21 pulls X low,
 which opens MN31: no static current.  MN12 (gate A) pulls N5 low against the narrow long
-keeper MP41 (gate X); MP42 (gate N5) shuts the mirror off.  Re-sized for SG13G2 by
-simulation (`../shared/reference` uses a 0.35 um 1.8/3.3 V process): the 1.2 V-driven hv nmos
-are wide (MN11 2.0/0.55: L 0.55 halves its leakage while X is high; MN12 1.5/0.45), the
-devices that fight them narrow and long (MP41, MP42 0.30/1.0).  One pmos stack shares every
-diffusion (`MosStack` per-gate widths keep the 0.30 devices narrow), ordered so the three N5
-gates sit under one poly bar: N5's wire capacitance costs the most energy.  Goals (cell table
-`below`): static VDDH current in both input states and VDDH energy per cycle below
-`coral_ls_up_xc_x1`'s on the same bench at typ and slow: met (figures below).
+keeper MP41 (gate X); MP42 (gate N5) shuts the mirror off.  Sized by the family's rules
+(below): the 1.2 V-driven hv nmos MN11 and MN12 2.0/0.55, MN31 0.60/0.55, the devices that
+fight them narrow and long (MP41, MP42 0.30/1.0), MP21 2 x 0.35/0.50.  One pmos stack shares
+every diffusion (`MosStack` per-gate widths keep the 0.30 devices narrow), ordered so the
+three N5 gates sit under one poly bar: N5's wire capacitance costs the most energy.  Goals
+(cell table `below`): static VDDH current in both input states and VDDH energy per cycle
+below `coral_ls_up_xc_x1`'s, and static VDDH current below `coral_ls_up_mirror_x1`'s, on the
+same bench at typ and slow: met (figures below).
+
+**The converter family** (`coral_ls_up_mirror_x1`, `_fb_x1`, `_kp_x1`, `_nfb_x1`, with
+`_lp_x1`): each CDL names its devices and nets as the report's deck does, and a test reads
+the decks from the report (`coral/reference.py`, `python -m coral.reference`) and compares
+every device's terminals and polarity.  X = A in every cell: each deck's polarity already
+gives it (FIG3's mirror drives X itself; FIG5 and FIG7 end in two inverters, FIG9 and FIX in
+one), so no inverter is added or dropped.  The text's faults are mended and named by the
+reader: FIG5's subcircuit header runs two ports together (`N11N16`), FIG7's names its input
+N0 where its devices and instance use N1 (the input is N1), FIX splits a source's name.
+Sizes (`coral/cells/family.py`): one size per device role across the six up-shifters, so the
+baseline mirror is sized by the same rules as the variants (a test checks every CDL against
+its roles): 1.2 V-driven hv nmos 2.0/0.55 (L 0.55: the hv nmos leaks four times less than at
+0.45 for about the same drive), mirror pmos 0.49/0.40, shut-off 0.30/1.0, keeper 0.35/1.0
+(FIX 0.30: the report narrows FIX's too), series feedback nmos 0.60/0.55, pmos
+0.30/0.40 (FIG5, half the diode, as the report) or 0.49/0.40 (FIG7), X's inverter 0.50/0.50
+and 0.70/0.50.  That last length is chosen for the A = 0 state, which is decided by the
+devices that are off then: X's pmos leaks from VDDH into X, and at L 0.40 lp's static
+current with A low (0.44 pA typ) was above the mirror's (0.38 pA); at 0.50 it is 0.32 pA
+(-18 %), for 11 % more tpLH and one site.  The keeper of FIG7 and FIG9 stays only 0.05 um
+wider than FIX's: at ss -40 C, VDDH 3.6 V (a corner of the Liberty ranges) a 1.08 V gate
+barely turns MN12 on; with a 0.45 um keeper kp and nfb fail 40 mV below the range (VDD 1.04
+V), with 0.35 um they work there and fail at 1.00 V.  Hv nmos fingers are drawn tall (2.0 um,
+in the margins): in four 0.5 um fingers kp's MN12 failed at 1.08 V there already (narrow-width
+threshold).  The feedback variants' goal (cell table `below`):
+static VDDH current below the mirror's in both input states at typ and slow.  Met by lp and
+nfb; fb and kp draw less with A high (pA against the mirror's 75.7 uA) but more with A low
+(0.63 and 0.59 pA against 0.38 at typ): they keep the mirror's diode branch and its mirrored
+leakage with A low (MN11 off, MP31 on) and add an output buffer whose off devices leak; nothing
+they add cuts a path in that state (pre-layout the same).  Those misses, and the family's
+delays against the kit's LevelUp, are rows of `UNMET.md` with their numbers.  LC.FIG5's N15 is
+held high only by MP12's leakage against MN12's: at fs 25 C and 125 C the datasheet shows fb
+drawing 30-40 uA from VDDH with A high (X still at 3.27-3.29 V).
 
 ![coral_ls_dn_x1](docs/coral_ls_dn_x1.png)
 
@@ -112,8 +160,16 @@ Flow).
 |---|---|---|---|---|---|
 | coral_ls_up_xc_x1 | typ | 72.6 | 437 / 660 | 26.6 / 0.76; 45.4 / 0.49 | 0.012 / 0.500 |
 | coral_ls_up_xc_x1 | slow | | 1272 / 1294 | 73.6 / 49.4; 390 / 30.8 | 0.010 / 0.500 |
-| coral_ls_up_lp_x1 | typ | 87.1 | 383 / 713 | 26.6 / 0.67; 45.4 / 0.34 | 0.013 / 0.437 |
-| coral_ls_up_lp_x1 | slow | | 829 / 1433 | 73.6 / 45.2; 390 / 28.2 | 0.010 / 0.366 |
+| coral_ls_up_lp_x1 | typ | 90.7 | 462 / 742 | 26.6 / 0.32; 45.4 / 0.34 | 0.012 / 0.443 |
+| coral_ls_up_lp_x1 | slow | | 992 / 1502 | 73.6 / 28.5; 390 / 28.1 | 0.010 / 0.371 |
+| coral_ls_up_mirror_x1 | typ | 54.4 | 306 / 233 | 26.6 / 0.38; 45.4 / 75.7 uA | 0.013 / 1.347 |
+| coral_ls_up_mirror_x1 | slow | | 598 / 465 | 73.6 / 33.6; 390 / 32.5 uA | 0.011 / 0.568 |
+| coral_ls_up_fb_x1 | typ | 83.5 | 1085 / 322 | 26.6 / 0.63; 45.4 / 0.70 | 0.012 / 0.410 |
+| coral_ls_up_fb_x1 | slow | | 1859 / 546 | 73.6 / 53.5; 390 / 74.8 | 0.010 / 0.299 |
+| coral_ls_up_kp_x1 | typ | 105.2 | 2160 / 574 | 26.6 / 0.59; 45.4 / 0.42 | 0.014 / 0.583 |
+| coral_ls_up_kp_x1 | slow | | 3637 / 1160 | 73.6 / 46.9; 390 / 33.8 | 0.011 / 0.486 |
+| coral_ls_up_nfb_x1 | typ | 90.7 | 606 / 769 | 85.0 / 0.32; 72.0 / 0.35 | 0.032 / 0.454 |
+| coral_ls_up_nfb_x1 | slow | | 1269 / 1539 | 466 / 28.5; 463 / 28.5 | 0.026 / 0.384 |
 | kit sg13g2_LevelUp | typ | 95.2 | 636 / 758 | 180 / 1.31; 171 / 0.66 | 0.025 / 0.943 |
 | kit sg13g2_LevelUp | slow | | 1643 / 1575 | 713 / 91.8; 1761 / 41.2 | 0.021 / 0.899 |
 | coral_ls_dn_x1 | typ | 61.7 | 69 / 317 | 58.4 / 0; 26.7 / 0 | 0.021 / 0 |
@@ -124,9 +180,20 @@ Flow).
 | coral_iso_and_lo_x1 | slow | | 404 / 242 | VDDH 18.7 / 12.1 / 23.8 / 29.6 | 0 / 0.112 |
 
 - The low-power up-shifter meets its goals: static VDDH current (A = 0 / 1) and VDDH energy
-  per cycle below the cross-coupled shifter's at both corners (typ -12 % / -31 % current,
-  -13 % energy; slow -9 % / -9 %, -27 %); it is faster on tpLH, slower on tpHL.  Both
-  up-shifters beat the kit's LevelUp on delay, VDDH energy (about half) and area.
+  per cycle below the cross-coupled shifter's at both corners (typ -58 % / -31 % current,
+  -11 % energy; slow -42 % / -9 %, -26 %), and static VDDH current below the family's mirror
+  (A = 0: -18 % typ, -15 % slow; A = 1: pA against uA); it is slower than the cross-coupled
+  shifter on both delays at typ (+6 % / +12 %), faster on tpLH at slow.  Both beat the kit's
+  LevelUp on delay, VDDH energy (about half) and area.
+- The family (figures above and in the datasheet): with A high the mirror draws 75.7 uA
+  (typ) through its diode branch, every feedback variant a few hundred fA; with A low lp and
+  nfb draw less than the mirror, fb and kp more (rows of `UNMET.md`).  The feedback costs
+  speed: fb's and kp's tpLH (1.1 and 2.2 ns typ) miss the kit LevelUp's 636 ps, nfb's tpHL
+  just (769 against 758 ps), and kp is larger than the LevelUp (105.2 against 95.2 um2); the mirror's VDDH energy per cycle (1.35 pJ) misses the LevelUp's 0.94: all rows of
+  `UNMET.md` with their numbers.  On the report's own bench the report's final circuit saves
+  70 % of the mirror's power here (report: 79 %), 6 % of FIG9's (report: 27 %), 33 % of
+  FIG7's (52 %) and 8 % of FIG5's (2 %): the report's claim of 20 % or more holds against the
+  mirror and FIG7, not against FIG9 or FIG5 (docs/datasheet/family.md).
 - The down-shifter beats the kit's LevelDown core on tpHL (-13 % typ, -6 % slow), area
   (-29 %) and energy, not on tpLH (69 vs 47 ps typ): the kit's core drives with five times
   wider devices.  That miss is a row of `UNMET.md`.
@@ -210,7 +277,9 @@ Liberty `related_power_pin`) and role (`enable`: an isolation cell's clamp pin),
 Liberty boolean string; `coral/cells/logic.py` derives every timing arc, its sense and the
 side-input values under which the output follows it), Verilog model body, the corners it is
 characterised at, the faults CI plants on it, whether it belongs to the central set (signed
-off first), and `below` goals (figures below another cell's on the same bench).  Every step
+off first), `below` goals (figures below another cell's on the same bench), and the converter
+report's deck its circuit comes from (`deck`: its CDL must name and connect the devices as
+that deck does).  Every step
 loops over the table or takes one cell: `make cells`, the views (LEF class and pin
 directions, Liberty, Verilog), DRC / LVS / NW.b1 / template QA, extraction and simulation,
 vectors against Verilog, the report (shifters are compared with the kit's shifter of their
@@ -258,9 +327,12 @@ above; the keep-out zones are outlined.
 
 ```
 coral/primitives  KLayout PCells, library "coral": DoubleHeightFrame, MosStack, TieRow, GateContact
-coral/cells       the cell table; one module per cell, drawn from the PCells and flattened
+coral/cells       the cell table; one module per cell (or per drawing: lp and nfb share one), drawn from
+                  the PCells and flattened; family.py sizes the report's family by device role
 coral/build.py    make cells -> build/gds/<cell>.gds
-coral/views       LEF (from the layout), Liberty (coral/char: our two-rail ngspice characterisation), Verilog, pictures
+coral/reference.py the converter report's decks and figures, read from ../shared/reference (python -m coral.reference)
+coral/views       LEF (from the layout), Liberty (coral/char: our two-rail ngspice characterisation), Verilog,
+                  pictures, the datasheet (docs/datasheet)
 coral/signoff     kit DRC, kit LVS, NW.b1, template QA, Magic extraction, Liberty checks, originality, faults
 coral/sim         ngspice runner (kit .spiceinit, one thread), the cell bench, the kit references, range corners
 flow/             the ORFS include (coral.mk) and its Tcl: taps, VDDH grid, protection, checks, STA
@@ -384,7 +456,7 @@ How the sign-off is done, and why:
 
 All Python packages named in the stack were served by PyPI and are installed into `.venv`
 by `make setup` (`requirements.txt`); `pytest-xdist` is added to run the tests on `nproc`
-workers, `pyyaml` to read the block's spec.  Replacements: **klayout-pex** installs only on Python 3.12, so parasitic
+workers, `pyyaml` to read the block's spec, `matplotlib` to draw the datasheet's waveforms.  Replacements: **klayout-pex** installs only on Python 3.12, so parasitic
 extraction uses **Magic 8.3** (C only); **lctime** is not served and **charlib** takes one
 supply, so Liberty comes from our own ngspice characterisation (`coral/char`).
 
