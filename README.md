@@ -13,8 +13,8 @@ make test     # every sign-off step as tests, then the figures and UNMET.md  (= 
 
 `make test` runs in two stages: first the central set (the cell table's `central` cells) with
 the routed block and every test that names no cell; the further cells only once that passed.
-On this machine `.ci/run` on a fresh clone takes 3 minutes with 8 cores, 6.5 minutes with 2
-(`taskset -c 0,1`).
+On this machine `.ci/run` on a fresh clone (nine cells) takes 6 minutes with 8 cores, 11 minutes
+with 2 (`taskset -c 0,1`).
 
 `make` needs the machine's tools on PATH (KLayout 0.30, Magic 8.3, ngspice 45, OpenROAD,
 OpenSTA, Yosys, Icarus), the kit in `$PDK_ROOT/ihp-sg13g2` and `$PYTHON_EXE` (a Python with
@@ -486,24 +486,28 @@ over 60 minutes is a row of UNMET.md.  `make bench` runs the costly steps alone 
 workers) and also prints each step's core-seconds per cell and cell-corner.  Nothing here is a
 timed test: the figures are printed, never compared with a limit in a test.
 
-On this machine (8 workers), `.ci/run` on a fresh clone with the five cells of the central set:
+On this machine (8 workers), `.ci/run` on a fresh clone with nine cells (the central set and
+the converter family):
 
 | step | unit | tests | core-s | per unit | units now -> brief | brief core-s |
 |---|---|---|---|---|---|---|
-| voltage ranges | shifter | 19 | 41 | 13.7 | 3 -> 16 | 220 |
-| faults | fault | 29 | 215 | 7.4 | 29 -> 162 | 1203 |
-| all-kit abutment | cell | 1 | 145 | 29.1 | 5 -> 29 | 843 |
-| Liberty vs a fresh characterisation | cell-corner | 18 | 76 | 9.5 | 8 -> 98 | 933 |
-| vectors and figures | cell-corner | 11 | 26 | 3.3 | 8 -> 98 | 321 |
-| block | fixed | 1 | 119 | 119.1 | 1 -> 1 | 119 |
-| the other tests | cell | 32 | 138 | 27.7 | 5 -> 29 | 803 |
-| the other tests | fixed | 76 | 7 | 7.5 | 1 -> 1 | 7 |
+| voltage ranges | shifter | 43 | 120 | 17.1 | 7 -> 16 | 274 |
+| faults | fault | 46 | 294 | 6.4 | 46 -> 145 | 927 |
+| all-kit abutment | cell | 2 | 285 | 31.7 | 9 -> 29 | 919 |
+| Liberty vs a fresh characterisation | cell-corner | 34 | 170 | 10.6 | 16 -> 98 | 1042 |
+| vectors and figures | cell-corner | 19 | 66 | 4.1 | 16 -> 98 | 403 |
+| block | fixed | 1 | 176 | 175.5 | 1 -> 1 | 176 |
+| the other tests | cell | 71 | 281 | 31.3 | 9 -> 29 | 907 |
+| the other tests | fixed | 81 | 9 | 9.1 | 1 -> 1 | 9 |
 
-this run: 769 core-s in 187 tests
-projection for the brief (29 cells, 98 cell-corners at 5 corners) on 2 cores: 4450 core-s, 37.1 min (within the 60 min limit; longest test 843 s)
+this run: 1401 core-s in 297 tests
+projection for the brief (29 cells, 98 cell-corners at 5 corners) on 2 cores: 4657 core-s, 38.8 min (within the 60 min limit; longest test 176 s)
+
+(With the five cells of the central set alone it was 769 core-s in 187 tests and a projection
+of 37.1 min.)
 
 The projection lets the abutment step grow with the cells; the coral meetings row of its
-layout grows with their pairs (1,711 meetings for 29 cells, 55 today), so that step will cost
+layout grows with their pairs (1,711 meetings for 29 cells, 171 today), so that step will cost
 more than projected.
 
 Before and after (fresh clone, 8 workers; "before" as measured for the issue, sums of test
