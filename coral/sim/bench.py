@@ -178,9 +178,11 @@ def _measure_sources(c: cells.Cell, corner: Corner) -> str:
             + _side_sources(c, corner, c.data_arc))
 
 
-def _static_lines(c: cells.Cell, corner: Corner) -> list:
+def _static_lines(c: cells.Cell, corner: Corner, prefix: str = "") -> list:
     """One .op per input state (a DC sweep would carry a latch's state from point to point),
-    under ngspice's default tolerances; then the inputs back at the pulse train's levels."""
+    under ngspice's default tolerances; then the inputs back at the pulse train's levels.
+    Printed: <prefix>s_<state>_<supply> (each supply's source current) and <prefix>o_<state>
+    (the output's level)."""
     ins = [p.name for p in c.inputs]
     lines = []
     for state in logic.states(ins):
@@ -188,8 +190,8 @@ def _static_lines(c: cells.Cell, corner: Corner) -> list:
         lines += [f"alter V{pin_node(p)} dc={v * pin_volts(c, corner, p)}" for p, v in state.items()]
         lines.append("op")
         for s in _supplies(c):
-            lines += [f"let s_{key}_{s.lower()} = i(V{s.lower()})", f"print s_{key}_{s.lower()}"]
-        lines += [f"let o_{key} = v({pin_node(c.out)})", f"print o_{key}"]
+            lines += [f"let {prefix}s_{key}_{s.lower()} = i(V{s.lower()})", f"print {prefix}s_{key}_{s.lower()}"]
+        lines += [f"let {prefix}o_{key} = v({pin_node(c.out)})", f"print {prefix}o_{key}"]
     held = dict(c.data_arc.side)
     lines += [f"alter V{pin_node(p)} dc={held.get(p, 0) * pin_volts(c, corner, p)}" for p in ins]
     return lines
@@ -280,10 +282,7 @@ def static_at(cell, netlist: Path, corners: list, run_dir: Path, name: str = "st
     for i, crn in enumerate(crns):
         control += [f"echo coral point {i} {crn.name}", f"option temp={crn.temp:g}"]
         control += [f"alter V{s.lower()} dc={_volts(c, crn)[s]}" for s in _supplies(c)]
-        control += [line.replace("let s_", f"let p{i}s_").replace("print s_", f"print p{i}s_")
-                    .replace("let o_", f"let p{i}o_").replace("print o_", f"print p{i}o_")
-                    for line in _static_lines(c, crn) if not line.startswith("alter V") or
-                    any(line.startswith(f"alter V{pin_node(p)} ") for p in ins)]
+        control += _static_lines(c, crn, prefix=f"p{i}")
     control += [".endc", ""]
     where = Path(run_dir) / name
     m = ngspice.run(bench_deck("static points", c, netlist, crns[0], src, "\n".join(control)), where, name)

@@ -69,7 +69,7 @@ def report_bench(cell: str, netlist: Path, run_dir: Path) -> dict:
     the two delays its LC.FIG3 measures (input at half its swing to output at half of VDDH,
     after 13 ns).  Returns uW and ps."""
     c = cells.get(cell)
-    d = reference.deck(c.deck or "LC.FIG3")
+    d = reference.deck(c.deck or "LC.FIG3")      # every deck of the report has the same bench
     pulse, (tstep, tstop) = d.pulse(), d.tran
     typ = ngspice.CORNERS["typ"]
     vin, vout = typ.vdd, typ.vddh
