@@ -213,8 +213,9 @@ def claimed_saving(path: Path | None = None) -> float:
     return int(m.group(1)) / 100
 
 
-def _cdl_devices(cdl: Path, cell: str) -> dict:
-    """Device name -> (d, g, s, b, polarity) of `.SUBCKT cell` in a hand-written CDL."""
+def cdl_devices(cdl: Path, cell: str) -> dict:
+    """Device name -> Device (terminals, polarity, total W and L in um) of `.SUBCKT cell` in a
+    hand-written CDL."""
     from coral.sim.netlist import _logical_lines
     out, inside = {}, False
     for line in _logical_lines(Path(cdl).read_text()):
@@ -227,7 +228,9 @@ def _cdl_devices(cdl: Path, cell: str) -> dict:
         elif inside and head.startswith("M"):
             model = words[5].lower()
             pol = "n" if model.endswith("nmos") else "p" if model.endswith("pmos") else model
-            out[head] = (*(n.upper() for n in words[1:5]), pol)
+            kv = {k.lower(): v for k, v in (w.split("=", 1) for w in words[6:] if "=" in w)}
+            out[head] = Device(head, *(n.upper() for n in words[1:5]), pol,
+                               round(_number(kv["w"]) * 1e6, 4), round(_number(kv["l"]) * 1e6, 4))
     if not out:
         raise ReferenceError(f"{cdl}: no devices in .SUBCKT {cell}")
     return out
@@ -237,7 +240,7 @@ def compare_cdl(d: Deck, cdl: Path, cell: str) -> list:
     """How the cell's CDL differs from the deck's circuit, each in words: the same device names,
     each with the deck's polarity and terminals (deck nets renamed by Deck.net_map: input A,
     output X, supplies by role, internal nets as the deck names them).  Sizes are ours."""
-    ours = _cdl_devices(cdl, cell)
+    ours = {n: (*dev.nets, dev.polarity) for n, dev in cdl_devices(cdl, cell).items()}
     nets = d.net_map()
     theirs = {dev.name: (*(nets.get(n, n) for n in dev.nets), dev.polarity) for dev in d.devices}
     diff = [f"{n}: in {d.label}, not in {Path(cdl).name}" for n in sorted(set(theirs) - set(ours))]

@@ -27,27 +27,12 @@ SAME = 0.01             # the datasheet's figures against a fresh run of the sam
 DATASHEET = ROOT / "docs" / "datasheet"
 
 
-def _cdl_sizes(path, cell):
-    out, inside = {}, False
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].upper() == ".SUBCKT":
-            inside = words[1] == cell
-        elif words[0].upper() == ".ENDS":
-            inside = False
-        elif inside and words[0].upper().startswith("M"):
-            kv = dict(w.split("=", 1) for w in words[6:] if "=" in w)
-            out[words[0].upper()] = (reference._number(kv["w"]) * 1e6, reference._number(kv["l"]) * 1e6)
-    return out
-
-
 def size_misses(cell, cdl) -> list:
     c = cells.get(cell)
     roles = family.DEVICE_ROLES[c.deck]
     misses = []
-    for dev, (w, l) in _cdl_sizes(cdl, cell).items():
+    for dev, d in reference.cdl_devices(cdl, cell).items():
+        w, l = d.w, d.l
         if dev not in roles:
             misses.append(f"{dev}: no role in family.DEVICE_ROLES[{c.deck!r}]")
             continue
@@ -87,6 +72,6 @@ def test_report_bench_on_the_family(gds_dir, run_dir, stage):
     for label, d in reference.decks().items():
         assert f"| {label} | {d.figures['pwr'] * 1e6:.1f} |" in page, f"the family page lacks {label}'s report power"
     assert f"saves {reference.claimed_saving():.0%} or more" in page
-    for cell in FAMILY:
-        assert re.search(rf"\| {cell} \| LC\.\w+ \| [\d.]+ \| {saved[cell]['pwr_uw']:.2f} \|", page) or not cells.get(cell).deck, \
+    for cell in (c for c in FAMILY if cells.get(c).deck):
+        assert re.search(rf"\| {cell} \| LC\.\w+ \| [\d.]+ \| {saved[cell]['pwr_uw']:.2f} \|", page), \
             f"the family page lacks {cell}'s power on the report's bench"

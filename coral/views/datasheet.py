@@ -136,10 +136,6 @@ def _fmt(v, unit=""):
     return "-" if v is None else f"{v:.3g}{unit}" if abs(v) < 100 else f"{v:.0f}{unit}"
 
 
-def _states(f: dict) -> list:
-    return sorted({k[len("i_vddh_"):-len("_pa")] for k in f if k.startswith("i_vddh_") and k.endswith("_pa")})
-
-
 def cell_page(c: cells.Cell, figs: dict, procs: dict) -> str:
     lines = [f"# {c.name}", "", "[all cells](README.md)", ""]
     what = {cells.UP: "Level shifter up, VDD (1.2 V) to VDDH (3.3 V)", cells.DOWN: "Level shifter down, VDDH to VDD",
@@ -170,7 +166,8 @@ def cell_page(c: cells.Cell, figs: dict, procs: dict) -> str:
     for p in c.inputs:
         lines.append(f"| input capacitance {p.name} (fF) | "
                      + " | ".join(_fmt(figs[k].get(f"cap_{p.name}_pf", 0) * 1e3) for k in corners) + " |")
-    for st in _states(figs[corners[0]]):
+    states = [bench.state_key(st) for st in logic.states([p.name for p in c.inputs])]
+    for st in states:
         for s in ("vdd", "vddh"):
             lines.append(f"| static I({s.upper()}), {st} | "
                          + " | ".join(_current(figs[k][f"i_{s}_{st}_pa"] * 1e-12) for k in corners) + " |")
@@ -183,7 +180,6 @@ def cell_page(c: cells.Cell, figs: dict, procs: dict) -> str:
                      + " | ".join(_fmt(figs[k][f"p_{s}_uw"]) for k in corners) + " |")
     lines.append("")
     if procs:
-        states = [bench.state_key(st) for st in logic.states([p.name for p in c.inputs])]
         lines += ["## Static current over the kit's process sections", "",
                   "At VDD 1.2 V, VDDH 3.3 V, after extraction: each input state's static VDDH current and "
                   f"the level of {c.out}.", "",
